@@ -1,0 +1,31 @@
+* Orcite core
+.subckt orcite_core VDD VSS pre_n pre foot vbias trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_a6 trim_a7
++ trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 trim_b6 trim_b7 out_a out_b
+
+* Cross-coupled pair
+* 1 x 0.3 um NMOS: the offset-to-noise ratio is set by the kit and hardly
+* moves with size, so the pair is kept small to keep the bank LSB in reach.
+XMNA out_a out_b tail VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNB out_b out_a tail VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* PMOS half the NMOS width: restores the high side, adds little capacitance
+XMPA out_a out_b VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPB out_b out_a VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* Precharge
+* Minimum length: 0.3 um pulls 15 fF to VDD in well under a nanosecond
+XMRA out_a pre_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMRB out_b pre_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* Footer
+* Two fingers of 1 um: its drop stays small against the pair's overdrive
+XMF tail foot VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+
+* Trim banks
+XTA VDD VSS out_a pre foot vbias trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_a6 trim_a7 orcite_trim
+XTB VDD VSS out_b pre foot vbias trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 trim_b6 trim_b7 orcite_trim
+
+* Estimated wire loads
+* Short metal1 and metal2 runs inside the drawn cell; removed once it is extracted
+CWA out_a VSS 1f
+CWB out_b VSS 1f
+.ends orcite_core

@@ -1,0 +1,176 @@
+"""Bench helper tests"""
+
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import orcite_bench  # noqa: E402
+import top  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "bench"
+
+
+# Code to bank bits
+
+def test_code_bits_sides():
+    assert orcite_bench.code_bits(5) == ([1, 0, 1, 0, 0, 0, 0, 0], [0] * 8)
+    assert orcite_bench.code_bits(-130) == ([0] * 8, [0, 1, 0, 0, 0, 0, 0, 1])
+    assert orcite_bench.code_bits(0) == ([0] * 8, [0] * 8)
+
+
+def test_code_bits_range():
+    with pytest.raises(ValueError):
+        orcite_bench.code_bits(256)
+    with pytest.raises(ValueError):
+        orcite_bench.code_bits(-300)
+
+
+# Forced-difference equilibrium
+
+def test_equilibrium_known_line():
+    difference = numpy.linspace(-0.1, 0.1, 101)
+    current = 50e-6 * (difference - 0.013)
+    point, common, slope = orcite_bench.equilibrium(difference, current, 0.9 + 0 * difference)
+    assert point == pytest.approx(0.013, abs=1e-9)
+    assert slope == pytest.approx(50e-6, rel=1e-9)
+    assert common == pytest.approx(0.9)
+
+
+def test_equilibrium_sign_of_slope():
+    difference = numpy.linspace(-0.1, 0.1, 101)
+    point, _, slope = orcite_bench.equilibrium(difference, -30e-6 * (difference + 0.02), difference)
+    assert point == pytest.approx(-0.02, abs=1e-9)
+    assert slope < 0
+
+
+def test_equilibrium_needs_one_crossing():
+    difference = numpy.linspace(-0.1, 0.1, 101)
+    with pytest.raises(RuntimeError):
+        orcite_bench.equilibrium(difference, 1e-6 + 0 * difference, difference)
+    with pytest.raises(RuntimeError):
+        orcite_bench.equilibrium(difference, difference ** 2 - 0.001, difference)
+
+
+# Step currents to LSB figures
+
+def balance_result(bank_a, bank_b, v_zero=0.002, v_plus=-0.05, v_minus=0.05, sigma=1e-3):
+    return {"sigma_n": sigma, "plus": (v_plus, 0, 0), "minus": (v_minus, 0, 0), "zero": (v_zero, 0, 1e-4),
+            "bank_a": numpy.array(bank_a), "bank_b": numpy.array(bank_b), "current_psd": 1e-24}
+
+
+def test_summary_ideal_bank():
+    ideal = [2.0 ** k * 1e-8 for k in range(8)]
+    summary = orcite_bench.summarise(balance_result(ideal, [-x for x in ideal]))
+    assert summary["lsb"] == pytest.approx(0.1 / 510)
+    assert summary["lsb_over_noise"] == pytest.approx(0.1 / 510 / 1e-3)
+    assert summary["largest_step_lsb"] == pytest.approx(1.0)
+    assert summary["smallest_step_lsb"] == pytest.approx(1.0)
+    # Positive codes lower the difference, so the flip of a positive offset is positive
+    assert summary["predicted_flip"] == pytest.approx(0.002 / (0.1 / 510))
+
+
+def test_summary_carry_error():
+    bank = [2.0 ** k * 1e-8 for k in range(8)]
+    bank[7] *= 1.02
+    summary = orcite_bench.summarise(balance_result(bank, [-x for x in bank]))
+    unit = (sum(bank) * 2) / 510
+    assert summary["largest_step_lsb"] == pytest.approx((bank[7] - sum(bank[:7])) / unit)
+    assert summary["smallest_step_lsb"] == pytest.approx(bank[0] / unit)
+
+
+def test_summary_reversed_bank_fails():
+    bank = [2.0 ** k * 1e-8 for k in range(8)]
+    with pytest.raises(RuntimeError):
+        orcite_bench.summarise(balance_result(bank, bank))
+
+
+def test_summary_non_monotonic_step():
+    bank = [2.0 ** k * 1e-8 for k in range(8)]
+    bank[7] *= 0.9
+    summary = orcite_bench.summarise(balance_result(bank, [-x for x in bank]))
+    assert summary["smallest_step_lsb"] < 0
+
+
+# Pole and noise ramps
+
+def test_pole_time_single_pole():
+    frequency = numpy.logspace(7, 11, 400)
+    corner = 1.5e9
+    tau = orcite_bench.pole_time(frequency, 1 / numpy.sqrt(1 + (frequency / corner) ** 2))
+    assert tau == pytest.approx(1 / (2 * numpy.pi * corner), rel=0.01)
+    with pytest.raises(RuntimeError):
+        orcite_bench.pole_time(frequency, numpy.ones_like(frequency))
+
+
+def test_noise_ramps_sigma_and_seed():
+    windows = [(k * 20e-9, k * 20e-9 + 4e-9) for k in range(400)]
+    first = orcite_bench.noise_ramps(5, 1e-24, 20e-12, windows)
+    again = orcite_bench.noise_ramps(5, 1e-24, 20e-12, windows)
+    other = orcite_bench.noise_ramps(6, 1e-24, 20e-12, windows)
+    assert first == again and first != other
+    values = numpy.array([value for _, value in first[0]])
+    inner = values[values != 0]
+    assert numpy.std(inner) == pytest.approx(numpy.sqrt(1e-24 / (2 * 20e-12)), rel=0.03)
+    assert abs(numpy.corrcoef(numpy.array([v for _, v in first[0]]), numpy.array([v for _, v in first[1]]))[0, 1]) < 0.05
+    with pytest.raises(ValueError):
+        orcite_bench.noise_ramps(5, 1e-24, 20e-12, [(0, 4e-9), (3e-9, 6e-9)])
+    with pytest.raises(ValueError):
+        orcite_bench.noise_ramps(5, -1, 20e-12, windows)
+
+
+# Release edges
+
+def test_rising_edges_interpolated():
+    time_axis = numpy.linspace(0, 40e-9, 4001)
+    clock = numpy.where((time_axis % 20e-9) >= 10e-9, 1.2, 0.0)
+    edges = orcite_bench.rising_edges(time_axis, clock, 0.6)
+    assert len(edges) == 2
+    assert edges[0] == pytest.approx(10e-9, abs=2e-11)
+    ramp = orcite_bench.rising_edges(numpy.array([0.0, 1.0]), numpy.array([0.0, 1.2]), 0.3)
+    assert ramp[0] == pytest.approx(0.25)
+    assert orcite_bench.rising_edges(time_axis, 1.2 - clock, 0.6)[0] == pytest.approx(20e-9, abs=2e-11)
+
+
+# Flip bracket
+
+def test_bracket_both_orders():
+    results = [(1, code, int(code < 7), 1.0) for code in (0, 10, 5, 8, 6, 20)]
+    assert orcite_bench.bracket(results, 1) == (6, 8)
+    assert orcite_bench.bracket(list(reversed(results)), 1) == (6, 8)
+    with pytest.raises(ValueError):
+        orcite_bench.bracket(results, 0)
+
+
+def test_bracket_no_change_and_reversed():
+    assert orcite_bench.bracket([(1, code, 1, 1.0) for code in range(5)], 1) is None
+    with pytest.raises(ValueError):
+        orcite_bench.bracket([(1, code, int(code > 2), 1.0) for code in range(5)], 1)
+
+
+# Harness log
+
+def test_read_log_case():
+    rows = top.read_log(CASES / "harness_good.log")
+    assert [row["phase"] for row in rows] == ["CAL", "CAL", "BITS"]
+    assert rows[1]["code"] == -128
+    assert rows[2]["time_ps"] == pytest.approx(550070.0)
+
+
+@pytest.mark.parametrize("name", ["harness_garbled.log", "harness_header.log", "harness_empty.log", "missing.log"])
+def test_read_log_rejects(name):
+    with pytest.raises(RuntimeError):
+        top.read_log(CASES / name)
+
+
+# Probe subcircuit
+
+def test_probe_adds_core_ports():
+    text = orcite_bench.probe_subcircuit()
+    first = text.split("\n")[0].split()
+    assert first[:2] == [".subckt", "orcite_analog_probe"]
+    assert first[-3:] == ["bit", "out_a", "out_b"]
+    assert text.rstrip().endswith(".ends orcite_analog_probe")
