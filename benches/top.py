@@ -3,6 +3,8 @@
 import sys
 from pathlib import Path
 
+import statistics as stats
+
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -42,6 +44,14 @@ def read_log(path):
     if not rows:
         raise RuntimeError(f"{path.name} holds no cycle")
     return rows
+
+
+def imbalance_from_fraction(fraction, count):
+    """Imbalance in noise sigmas that gives this ones fraction, with the fraction kept half a bit from 0 and 1."""
+    if not 0 <= fraction <= 1 or count < 1:
+        raise ValueError(f"ones fraction {fraction} of {count} bits")
+    limit = 0.5 / count
+    return abs(stats.NormalDist().inv_cdf(min(max(fraction, limit), 1 - limit)))
 
 
 def noise_sources(run, balance):
@@ -214,6 +224,7 @@ def main():
         if flips[prior] is not None:
             print(f"flip_after_{'one' if prior else 'zero'} = {flips[prior]:.6g}")
     print(f"residual_sigma = {residual:.6g}")
+    print(f"imbalance_sigma = {imbalance_from_fraction(statistics['ones_fraction'], len(random_bits)):.6g}")
     print(f"power_uw = {power_uw:.6g}")
     for name in ("lag1_correlation", "conditional_entropy", "repeat_probability"):
         if name in statistics:

@@ -33,6 +33,7 @@ def main():
     print(f"flip_split_lsb = {split:.6g}")
     print(f"memory_over_noise = {abs(split) * balance['lsb_over_noise']:.6g}")
     print(f"offset_over_range = {flip / 255:.6g}")
+    print(f"flip_gap_lsb = {flip - balance['predicted_flip']:.6g}")
     print(f"tau_ns = {max(taus.values()):.6g}")
     print(f"search_cycles = {2 * len(results)}")
     print(f"trim_cpu_s = {run.cpu_seconds:.3g}")

@@ -174,3 +174,22 @@ def test_probe_adds_core_ports():
     assert first[:2] == [".subckt", "orcite_analog_probe"]
     assert first[-3:] == ["bit", "out_a", "out_b"]
     assert text.rstrip().endswith(".ends orcite_analog_probe")
+
+
+# Imbalance from the ones fraction
+
+def test_imbalance_known_values():
+    assert top.imbalance_from_fraction(0.5, 100) == pytest.approx(0.0)
+    assert top.imbalance_from_fraction(0.8413447, 100) == pytest.approx(1.0, rel=1e-4)
+    assert top.imbalance_from_fraction(0.1586553, 100) == pytest.approx(1.0, rel=1e-4)
+    assert top.imbalance_from_fraction(0.6554217, 100) == pytest.approx(0.4, rel=1e-4)
+
+
+def test_imbalance_stuck_and_garbled():
+    stuck = top.imbalance_from_fraction(1.0, 100)
+    assert stuck == pytest.approx(top.imbalance_from_fraction(0.0, 100))
+    assert 2.5 < stuck < 2.6
+    with pytest.raises(ValueError):
+        top.imbalance_from_fraction(1.2, 100)
+    with pytest.raises(ValueError):
+        top.imbalance_from_fraction(0.5, 0)

@@ -1,0 +1,106 @@
+# Orcite design notes
+
+These notes keep each design failure met while building Orcite, with its cause and its fix, and the
+benchmark figures that size the verification runs. Every figure names the run that made it. All of
+them come from the schematic netlists (no block is drawn yet), and every noise figure is an estimate
+from `.noise` at the balanced point.
+
+## Design failures
+
+### vbias kicked by the footer node
+
+The first bank tied every source to the footer node `tail`, as in the plan, and held the cascode gates
+at VDD. `tail` rises to about VDD - Vth during precharge and falls at release, and the 1 pF of
+source gate-to-source capacitance carried that swing onto vbias. A transient of `orcite_analog` at tt
+showed vbias at 0.12 V at each release against 0.19 V at rest, so the unit current was several times
+too small during the decision.
+
+Fix: the cascode gates are driven by `foot`, so each bit conducts only while the footer is on, and the
+sources sit on VSS, where vbias sees no swing. vbias then stayed at 0.190 V through the cycle.
+
+### Bank nodes that remember the last bit
+
+With the cascodes switched, each cascode source floats during precharge at a level set by the last
+decision: near 0 V on the side that resolved low, near VDD - Vth on the other. At the next release
+the cascodes draw different charge from the two core nodes, which favours a repeat of the last bit.
+
+Fix: a minimum NMOS per bit resets every cascode source to VSS while `pre` is high, for switched-on and
+switched-off bits alike, so the charge taken at release is the same for every code and never depends
+on the last bit. `orcite_clkbuf` gained the `pre` output for it. The trim bench measures the remaining
+difference between the flip codes after a 0 and after a 1 (`memory_over_noise`), and the project's
+own row `memory` holds it below 0.2 sigma.
+
+### Bank trims by switched charge, not by its current
+
+A mismatch run of the trim bench at tt (`signoff sim signoff/orcite.toml trim --corner tt --samples 3`)
+put the noiseless flip code within 0.3 codes of zero in every sample, while the balanced point of the
+same samples predicted flip codes of -24 to +6 from offsets of -1.1 to 7.4 mV. One enabled unit of bank
+B overcame a 4 mV offset, against the 0.18 mV that its current is worth at the balanced point. A
+noiseless transient at tt without mismatch (a scratch deck around `orcite_analog_probe`, difference of
+the core nodes 0.23 ns after release) confirmed it: code +1 gave -224 mV, while a bench current of 13 nA
+into `out_a`, the unit's own current, gave -5 mV and 130 nA gave -50 mV. One unit acts like about 600 nA.
+
+Cause: every cascode source and, through an enabled switch, the drain node of that bit's source are
+reset to VSS during precharge. At release the cascode fills them from the core node. An enabled bit adds
+its source's drain capacitance (up to about 10 fF for the 128 bit) to that charge, so the bank acts as a
+switched capacitance whose charge per bit is tens of times the charge of its current over a decision.
+The trim is monotonic but far too coarse, so after calibration the bits are biased by much more than
+the balanced-point LSB predicts. The residual row, which uses that LSB as the specification defines it,
+cannot show this. The project's own row `imbalance` takes the imbalance from the ones fraction of the
+calibrated bits instead, and the trim bench prints `flip_gap_lsb`, the flip code less the one predicted
+from the balanced point.
+
+Fix, not yet built: a bank whose every node stays at its operating point through the cycle. One way is
+a source per bit that always conducts, steered by two gate-switched cascodes at a fixed low bias, one to
+the core node and one to VDD, so that the node under the cascodes never moves with the code or the last
+bit. It adds about three devices per bit and a cascode bias, and changes the plan's bank, so it needs the
+same review as the plan before it is built. The item stands in `signoff/pending`.
+
+### Bank current follows the core current, not its transconductance
+
+`orcite_bias` mirrors the current of a self-biased replica of the core inverter. That current moves
+by about 25 times from ss_cold to ff_hot, while the pair's conductance at the balanced point moves
+only 4.4 times, because the pair sits near weak inversion at ss_cold and in strong inversion at
+ff_hot. The LSB in volts therefore moves by 7 times across the corners (first trim runs, `signoff sim
+signoff/orcite.toml trim --samples 0` at each corner):
+
+| Corner | sigma_n (mV) | LSB (mV) | LSB/sigma_n | tau (ns) |
+|---|---|---|---|---|
+| tt | 0.997 | 0.163 | 0.164 | 0.080 |
+| ss_cold | 1.046 | 0.043 | 0.041 | 0.311 |
+| ff_hot | 1.061 | 0.304 | 0.287 | 0.062 |
+
+trim_lsb is missed at ff_hot and trim_range at ss_cold. The row stays in `signoff/pending` until a
+bias whose unit current follows the pair's transconductance is built.
+
+### Unstable equilibrium lost by the operating point
+
+The balanced point is the latch's metastable equilibrium. With a nodeset at VDD/2 and a full trim code,
+ngspice converged to a resolved state instead. The benches now force the difference of the two core
+nodes with a floating source and sweep it, which leaves only the stable common mode free, and take the
+equilibrium where the source carries no current. The `.noise` run starts from a nodeset at that point
+and fails if the operating point moves more than 2 mV away from it.
+
+### Slow top run from staircase noise
+
+A staircase of 20 ps steps with 1 ps edges put two breakpoints on every step, and ngspice cut its
+time step to a tenth of the shorter gap after each. One top run reached only 213 cycles in 14 minutes.
+The noise is now a straight line between independent samples every 20 ps, whose spectrum below 2 GHz
+is within 1% of the staircase's (the node pole is below 2 GHz), and it runs only for ten time constants
+of the balanced point plus 1 ns after each release. A top run at tt then took 5.5 CPU-minutes.
+
+### Stop condition on an unsaved node
+
+The top deck saved only the probed nodes, so `stop when v(finished)` found no vector. ngspice printed
+an error at each time step and ran to the end. The node is now saved.
+
+### Compressed major carry
+
+The step currents at the balanced point show the 128 bit about 2% weaker than the sum of the lower
+bits, a step of -2.6 LSB at the 127 to 128 carry at ss_cold and -3.3 LSB at ff_hot (trim bench,
+`smallest_step_lsb`). The steps near the calibrated code are what matter, and the residual row judges
+them.
+
+## Benchmark figures
+
+BENCHMARKS
