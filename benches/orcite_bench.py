@@ -117,6 +117,9 @@ def balanced_point(run):
         ".param " + " ".join([f"ba{k}=0 bb{k}=0" for k in range(BIT_COUNT)]),
         "VD out_a out_b 0",
         f"X1 vdd 0 clk rst_n {trim_ports()} bit out_a out_b orcite_analog_probe",
+        # Tie every node to ground through 1 TOhm: the sources of switched-off bits hang on leakage
+        # alone, which at ss_cold leaves the operating point too ill-conditioned for Newton
+        ".option rshunt=1e12",
         ".control",
         "set num_threads=1",
     ]
@@ -127,10 +130,12 @@ def balanced_point(run):
         return [*(f"alterparam ba{k}={bank_a[k]}" for k in range(BIT_COUNT)),
                 *(f"alterparam bb{k}={bank_b[k]}" for k in range(BIT_COUNT)), "reset"]
 
+    # Start each sweep at zero difference, near the equilibrium, where the operating point is easiest
     for label, code in (("zero", 0), ("plus", 255), ("minus", -255)):
         lines += set_code(code)
-        lines += [f"dc VD {-sweep_volts} {sweep_volts} {sweep_step}",
-                  f"write sweep_{label}.raw i(VD) v(out_a) v(out_b)"]
+        for side, sign in (("low", -1), ("high", 1)):
+            lines += [f"dc VD 0 {sign * sweep_volts} {sign * sweep_step}",
+                      f"write sweep_{label}_{side}.raw i(VD) v(out_a) v(out_b)"]
 
     # Take each bit's current with the difference held at zero
     for bank in ("a", "b"):
@@ -143,10 +148,11 @@ def balanced_point(run):
 
     result = {}
     for label in ("zero", "plus", "minus"):
-        data = measure.read_raw(run.folder / f"sweep_{label}.raw")
-        difference = data["v(out_a)"] - data["v(out_b)"]
-        current = data["i(vd)"]
-        result[label] = equilibrium(difference, current, data["v(out_a)"] + data["v(out_b)"])
+        low = measure.read_raw(run.folder / f"sweep_{label}_low.raw")
+        high = measure.read_raw(run.folder / f"sweep_{label}_high.raw")
+        joined = {name: numpy.concatenate([low[name][::-1], high[name][1:]]) for name in ("i(vd)", "v(out_a)", "v(out_b)")}
+        difference = joined["v(out_a)"] - joined["v(out_b)"]
+        result[label] = equilibrium(difference, joined["i(vd)"], joined["v(out_a)"] + joined["v(out_b)"])
     names = [f"step_{bank}{k}" for bank in "ab" for k in range(BIT_COUNT)] + ["step_zero"]
     steps = measure.figures(text, names)
     zero_current = steps["step_zero"]
@@ -163,6 +169,11 @@ def balanced_point(run):
         *[f"VT{k} {port} 0 0" for k, port in enumerate(trim_ports().split())],
         "IIN 0 out_a dc 0 ac 1",
         f"X1 vdd 0 clk rst_n {trim_ports()} bit out_a out_b orcite_analog_probe",
+        # Hold the difference at the equilibrium through 1 H: a short at DC, so the operating point
+        # cannot fall into either stable state, and over 300 MOhm from 50 MHz up, where the noise is taken
+        f"VD out_a hold {v_eq:.9g}",
+        "LD hold out_b 1",
+        ".option rshunt=1e12",
         f".nodeset v(out_a)={high:.9g} v(out_b)={low:.9g}",
         ".control",
         "set num_threads=1",
@@ -331,6 +342,8 @@ def search_cycles(run, name, tests):
         *sources,
         f"X1 vdd 0 clk rst_n {trim_ports()} bit out_a out_b orcite_analog_probe",
         "CBIT bit 0 2f",
+        # The same 1 TOhm ties as at the balanced point, for the operating point at full supply
+        ".option rshunt=1e12",
         ".control",
         "set num_threads=1",
         "save v(out_a) v(out_b) v(x1.foot)",

@@ -81,6 +81,21 @@ nodes with a floating source and sweep it, which leaves only the stable common m
 equilibrium where the source carries no current. The `.noise` run starts from a nodeset at that point
 and fails if the operating point moves more than 2 mV away from it.
 
+### Operating points lost at ss_cold with mismatch
+
+In the first sign-off run, 18 of the 20 ss_cold samples failed the first DC sweep of the balanced point:
+gmin and source stepping failed, the transient fallback ended in 'timestep too small', and some samples
+at tt left the balanced point in the `.noise` run and settled in a resolved state. The sources of
+switched-off bits hang on leakage alone, which at -40 C leaves the Jacobian nearly singular, and a
+nodeset alone does not hold an unstable equilibrium.
+
+Fix: the balanced-point decks tie every node to ground through 1 TOhm (`.option rshunt`), each sweep
+starts at zero difference and runs outward, and the `.noise` run holds the difference at the equilibrium
+through a 1 H inductor, a short at DC and over 300 MOhm from 50 MHz up. The trim search deck, whose
+supply is on from the start, carries the same ties. The repeated runs of the failed samples then all
+passed. The balanced-point figures of runs that had passed did not change in their printed digits
+(checked at tt, at ss_cold and at ss_cold sample 9).
+
 ### Slow top run from staircase noise
 
 A staircase of 20 ps steps with 1 ps edges put two breakpoints on every step, and ngspice cut its
@@ -103,4 +118,23 @@ them.
 
 ## Benchmark figures
 
-BENCHMARKS
+The figures below come from the sign-off run described in the README (schematic netlists, 8 runs side
+by side on 8 cores, so each run is slower than alone).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sigma_n at the balanced point (mV, estimate) | 0.997 | 1.046 | 1.061 |
+| sigma_os / sigma_n, sigma of the offset over 20 samples | 7.35 | 6.61 | 7.33 |
+| LSB / sigma_n, nominal | 0.139 | 0.180 | 0.172 |
+| tau from the trim search (ns), nominal to worst sample | 0.06 to 0.087 | 0.13 to 0.227 | 0.045 to 0.107 |
+| tau of the balanced-point pole (ns), nominal | 0.103 | 0.213 | 0.081 |
+| CPU time of one top run (s) | 351 to 423 | TOP_SS_CPU | 339 to 402 |
+| CPU time of one trim run (s) | 75 to 152 | 78 to 143 | 78 to 146 |
+
+One top run at ss_cold took TOP_SS_CPU CPU-seconds, against a budget of about 3.8 CPU-minutes for each of
+the 63 top runs in a 30-minute CI on 8 cores. It exceeds that budget by about a factor of two. The
+noise window and the linear noise ramps were the measures taken; the rest of the time is the
+transistor count of the first cut (about 130 devices with the bias). The whole sign-off run took
+51 minutes, of which 19 runs stopped early at their failed operating point; with those runs complete,
+a sign-off run takes about 75 minutes, which CI allows (120 minutes) but which is above its
+30-minute aim.
