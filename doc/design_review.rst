@@ -73,7 +73,8 @@ that covers it. Where the covering part is not built yet, the row says so, and t
      - medium
      - orcite_bias adds a matched branch four times larger while ``rst_n`` is low; the top bench starts
        from a supply ramp and releases reset at the minimum reset time.
-     - top bench ``vbias_settle_ns``
+     - top bench ``vbias_settle_ns``; it still exceeds the release time at tt and ff_hot, and the item
+       stands in ``signoff/pending``
    * - S1
      - If the flip code after a 0 and after a 1 differ by about 2 sigma, calibration settles between them,
        bits repeat with probability 0.84, and the ones fraction and a residual against the mean flip

@@ -38,9 +38,10 @@ at the balanced point, so every noise, entropy and ones-fraction figure is an es
 made each figure is named in its row. Rows not met stand in `signoff/pending`.
 
 The figures come from one sign-off run of the benches `top` and `trim` (`signoff run
-signoff/orcite.toml`, 63 runs of each on 8 cores, schematic netlists with estimated wire loads). Its
-19 runs at ss_cold that failed their first operating point were repeated with the same command
-benches after the balanced-point analysis gained its 1 TOhm node ties (design notes). Worst means
+signoff/orcite.toml`, 63 runs of each on 8 cores, schematic netlists with estimated wire loads). The 19
+runs of each bench that failed their operating point there (18 samples at ss_cold and one at tt)
+were repeated with the same command benches after the balanced-point analysis gained its 1 TOhm node
+ties (design notes). Worst means
 the worst of the typical, ss_cold and ff_hot corners and the 20 mismatch samples at each, where the
 row has samples.
 
@@ -48,9 +49,9 @@ row has samples.
 |---|---|---|---|---|
 | main_typ: ones fraction at tt | 0.3 to 0.7 | 0.49 | met | schematic, top at tt |
 | main_corners: ones fraction at every corner | 0.3 to 0.7 | 0.62 (ss_cold) | met | schematic, top at each corner |
-| resolve: worst release to 10% of the rails, ss_cold | at most 8 ns | WORST_RESOLVE | met | schematic, top at ss_cold, 20 samples |
-| cal_cycles: last change of the code | at most 150 | WORST_CAL | met | schematic, top, 60 samples |
-| residual: by the balanced-point LSB | at most 0.4 sigma | WORST_RESIDUAL | met, see imbalance | schematic, top, 60 samples |
+| resolve: worst release to 10% of the rails, ss_cold | at most 8 ns | 3.46 ns (ss_cold) | met | schematic, top at ss_cold, 20 samples |
+| cal_cycles: last change of the code | at most 150 | 115 (ss_cold) | met | schematic, top, 60 samples |
+| residual: by the balanced-point LSB | at most 0.4 sigma | 0.137 (ff_hot) | met, see imbalance | schematic, top, 60 samples |
 | power at tt, analog blocks only | at most 60 uW | 8.6 uW | met | schematic, top at tt |
 | trim_lsb: nominal LSB over sigma_n | at most 0.2 | 0.210 (ss_cold sample 2) | missed | schematic, trim, 60 samples |
 | trim_range: sigma of the flip code over 255 | at most 0.2 | 0.0048 (ss_cold) | met, see flip gap | schematic, trim, 60 samples |
@@ -73,8 +74,8 @@ Other figures of the same run:
 | sigma_os / sigma_n, sigma over 20 samples | 7.35 | 6.61 | 7.33 |
 | LSB / sigma_n, nominal | 0.139 | 0.180 | 0.172 |
 | tau, resolve-time slope in the trim search (ns), worst sample | 0.087 | 0.227 | 0.107 |
-| vbias within 1% of its calibrated value (ns from power-up) | 560 to 651 | SS_VB | 650 to 710 |
-| CPU time of one top run (s), 8 runs side by side | 351 to 423 | SS_CPU | 339 to 402 |
+| vbias within 1% of its calibrated value (ns from power-up) | 560 to 651 | 258 to 551 | 650 to 710 |
+| CPU time of one top run (s), 8 runs side by side | 351 to 423 | 452 to 537 | 339 to 402 |
 
 
 ## Sign-off

@@ -44,4 +44,19 @@ uses exactly this minimum. The bias still moves by a few millivolts in the first
 
 ## Characteristics
 
-CHARACTERISTICS
+The figures come from the sign-off run that the README describes (schematic netlists, noise injected
+from `.noise` at the balanced point, so noise and ones-fraction figures are estimates). Ranges cover
+the nominal run and 20 mismatch samples at each corner.
+
+| Characteristic | tt (1.2 V, 27 C) | ss_cold (1.0 V, -40 C) | ff_hot (1.32 V, 105 C) |
+|---|---|---|---|
+| Calibration, cycles from reset release | 109 to 112 | 108 to 115 | 108 to 114 |
+| Resolve time, release to 10% of the rails (ns) | 0.63 to 1.64 | 1.73 to 3.46 | 0.54 to 1.19 |
+| Supply power of the analog blocks after calibration (uW) | 8.2 to 8.8 | 4.2 to 4.4 | 12.4 to 13.4 |
+| Core noise sigma_n (mV, estimate) | 0.99 to 1.01 | 1.03 to 1.05 | 1.06 to 1.07 |
+| Trim LSB / sigma_n | 0.126 to 0.151 | 0.148 to 0.210 | 0.161 to 0.182 |
+| vbias within 1% of its calibrated value (ns from power-up) | 560 to 651 | 258 to 551 | 650 to 710 |
+
+The calibrated bits are not yet balanced in every sample: the trim bank acts mostly by switched
+charge, so the imbalance after calibration reached 2.6 sigma in the worst samples. `signoff/pending`
+lists this and every other open item. The power figure does not include the calibration logic.

@@ -128,10 +128,10 @@ by side on 8 cores, so each run is slower than alone).
 | LSB / sigma_n, nominal | 0.139 | 0.180 | 0.172 |
 | tau from the trim search (ns), nominal to worst sample | 0.06 to 0.087 | 0.13 to 0.227 | 0.045 to 0.107 |
 | tau of the balanced-point pole (ns), nominal | 0.103 | 0.213 | 0.081 |
-| CPU time of one top run (s) | 351 to 423 | TOP_SS_CPU | 339 to 402 |
+| CPU time of one top run (s) | 351 to 423 | 452 to 537 | 339 to 402 |
 | CPU time of one trim run (s) | 75 to 152 | 78 to 143 | 78 to 146 |
 
-One top run at ss_cold took TOP_SS_CPU CPU-seconds, against a budget of about 3.8 CPU-minutes for each of
+One top run at ss_cold took 452 to 537 CPU-seconds, against a budget of about 3.8 CPU-minutes for each of
 the 63 top runs in a 30-minute CI on 8 cores. It exceeds that budget by about a factor of two. The
 noise window and the linear noise ramps were the measures taken; the rest of the time is the
 transistor count of the first cut (about 130 devices with the bias). The whole sign-off run took
