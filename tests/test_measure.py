@@ -158,7 +158,7 @@ def test_read_raw_trailing_junk_fails(spice, tmp_path):
 
 def test_read_raw_garbled_case_and_missing_fail(tmp_path):
     with pytest.raises(ValueError, match="variable line"):
-        measure.read_raw(CASES / "raw_garbled.raw")
+        measure.read_raw(CASES / "raw_garbled_header.txt")
     with pytest.raises(ValueError, match="cannot read"):
         measure.read_raw(tmp_path / "absent.raw")
     empty = tmp_path / "empty.raw"
