@@ -13,6 +13,10 @@ import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 NOISE_BAND = (50e6, 100e9)
+
+# Tie every node to ground through 1 TOhm: the sources of switched-off bits hang on leakage alone,
+# which at ss_cold leaves a full-supply operating point too ill-conditioned for Newton
+NODE_TIES = ".option rshunt=1e12"
 BIT_COUNT = 8
 
 
@@ -117,9 +121,7 @@ def balanced_point(run):
         ".param " + " ".join([f"ba{k}=0 bb{k}=0" for k in range(BIT_COUNT)]),
         "VD out_a out_b 0",
         f"X1 vdd 0 clk rst_n {trim_ports()} bit out_a out_b orcite_analog_probe",
-        # Tie every node to ground through 1 TOhm: the sources of switched-off bits hang on leakage
-        # alone, which at ss_cold leaves the operating point too ill-conditioned for Newton
-        ".option rshunt=1e12",
+        NODE_TIES,
         ".control",
         "set num_threads=1",
     ]
@@ -173,7 +175,7 @@ def balanced_point(run):
         # cannot fall into either stable state, and over 300 MOhm from 50 MHz up, where the noise is taken
         f"VD out_a hold {v_eq:.9g}",
         "LD hold out_b 1",
-        ".option rshunt=1e12",
+        NODE_TIES,
         f".nodeset v(out_a)={high:.9g} v(out_b)={low:.9g}",
         ".control",
         "set num_threads=1",
@@ -342,8 +344,7 @@ def search_cycles(run, name, tests):
         *sources,
         f"X1 vdd 0 clk rst_n {trim_ports()} bit out_a out_b orcite_analog_probe",
         "CBIT bit 0 2f",
-        # The same 1 TOhm ties as at the balanced point, for the operating point at full supply
-        ".option rshunt=1e12",
+        NODE_TIES,
         ".control",
         "set num_threads=1",
         "save v(out_a) v(out_b) v(x1.foot)",

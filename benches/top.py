@@ -55,7 +55,7 @@ def imbalance_from_fraction(fraction, count):
 
 
 def noise_sources(run, balance):
-    """Seeded staircase currents at both core nodes, one window after each release."""
+    """Seeded noise currents at both core nodes, as linear ramps between 20 ps samples, one window after each release."""
     first = RESET_NS * 1e-9 // PERIOD
     # Cover at least ten time constants after each release, which sits near the falling clock edge
     length = noise_window(balance)

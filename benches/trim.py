@@ -21,6 +21,7 @@ def main():
     say(f"trim: flip search from predicted code {balance['predicted_flip']:.1f}")
     found = orcite_bench.find_flips(run, balance["predicted_flip"])
     if found is None:
+        # The flip lies beyond code 255, so 256/255 is the least that the figure can be
         say("trim: no flip inside the trim range")
         print("offset_over_range = 1.00392")
         print(f"trim_cpu_s = {run.cpu_seconds:.3g}")
