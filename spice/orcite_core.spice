@@ -1,5 +1,5 @@
 * Orcite core
-.subckt orcite_core VDD VSS pre_n pre foot vbias trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_a6 trim_a7
+.subckt orcite_core VDD VSS pre_n foot vbias vcasc trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_a6 trim_a7
 + trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 trim_b6 trim_b7 out_a out_b
 
 * Cross-coupled pair
@@ -21,8 +21,8 @@ XMRB out_b pre_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps
 XMF tail foot VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 
 * Trim banks
-XTA VDD VSS out_a pre foot vbias trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_a6 trim_a7 orcite_trim
-XTB VDD VSS out_b pre foot vbias trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 trim_b6 trim_b7 orcite_trim
+XTA VDD VSS out_a vbias vcasc trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_a6 trim_a7 orcite_trim
+XTB VDD VSS out_b vbias vcasc trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 trim_b6 trim_b7 orcite_trim
 
 * Estimated wire loads
 * Short metal1 and metal2 runs inside the drawn cell; removed once it is extracted
