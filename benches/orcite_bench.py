@@ -1,11 +1,13 @@
 """Orcite bench runner"""
 
+import math
 import os
 import re
 import subprocess
 import sys
 import time
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy
 
@@ -13,6 +15,9 @@ import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 NOISE_BAND = (50e6, 100e9)
+NOISE_WINDOW_LEAST = 1e-9
+TEST_PROBE = 100e-9
+NOISE_WINDOW_MOST = 8e-9
 
 # Tie every node to ground through 1 TOhm: the sources of switched-off bits hang on leakage alone,
 # which at ss_cold leaves a full-supply operating point too ill-conditioned for Newton
@@ -120,6 +125,8 @@ def balanced_point(run):
         *[f"VTB{k} tb{k} 0 {{vdd*bb{k}}}" for k in range(BIT_COUNT)],
         ".param " + " ".join([f"ba{k}=0 bb{k}=0" for k in range(BIT_COUNT)]),
         "VD out_a out_b 0",
+        "ITESTA out_a 0 0",
+        "ITESTB out_b 0 0",
         f"X1 vdd 0 clk rst_n {trim_ports()} bit out_a out_b orcite_analog_probe",
         NODE_TIES,
         ".control",
@@ -145,7 +152,13 @@ def balanced_point(run):
             code = (1 << k) * (1 if bank == "a" else -1)
             lines += set_code(code)
             lines += ["op", f"let step_{bank}{k} = i(VD)", f"print step_{bank}{k}"]
-    lines += set_code(0) + ["op", "let step_zero = i(VD)", "print step_zero", ".endc"]
+    lines += set_code(0) + ["op", "let step_zero = i(VD)", "print step_zero"]
+
+    # Take the forcing source's share of a test current drawn from each node
+    for side in ("a", "b"):
+        lines += [f"alter ITEST{side.upper()} dc = {TEST_PROBE:g}", "op", f"let probe_{side} = i(VD)",
+                  f"print probe_{side}", f"alter ITEST{side.upper()} dc = 0"]
+    lines.append(".endc")
     text = run.simulate("balance", "\n".join(lines))
 
     result = {}
@@ -155,11 +168,14 @@ def balanced_point(run):
         joined = {name: numpy.concatenate([low[name][::-1], high[name][1:]]) for name in ("i(vd)", "v(out_a)", "v(out_b)")}
         difference = joined["v(out_a)"] - joined["v(out_b)"]
         result[label] = equilibrium(difference, joined["i(vd)"], joined["v(out_a)"] + joined["v(out_b)"])
-    names = [f"step_{bank}{k}" for bank in "ab" for k in range(BIT_COUNT)] + ["step_zero"]
+        if label == "zero":
+            result["curve"] = (difference, joined["i(vd)"])
+    names = [f"step_{bank}{k}" for bank in "ab" for k in range(BIT_COUNT)] + ["step_zero", "probe_a", "probe_b"]
     steps = measure.figures(text, names)
     zero_current = steps["step_zero"]
     result["bank_a"] = numpy.array([steps[f"step_a{k}"] - zero_current for k in range(BIT_COUNT)])
     result["bank_b"] = numpy.array([steps[f"step_b{k}"] - zero_current for k in range(BIT_COUNT)])
+    result["share"] = {side: (steps[f"probe_{side}"] - zero_current) / TEST_PROBE for side in "ab"}
 
     # Noise at the code-0 equilibrium
     v_eq, common = result["zero"][0], result["zero"][1]
@@ -235,7 +251,15 @@ def summarise(result):
     if unit == 0:
         raise RuntimeError("the two banks do not pull the difference in opposite directions")
     steps = numpy.diff(levels) / unit
+    share = result["share"]
+    if share["a"] * share["b"] >= 0:
+        raise RuntimeError(f"test currents at out_a and out_b move the forcing source the same way: {share}")
+    # The bank's DC current per code, as a test current drawn from the node would carry it
+    drawn = (result["bank_a"].sum() / share["a"] + result["bank_b"].sum() / share["b"]) / 510
     return {
+        "curve": result["curve"],
+        "share": share,
+        "unit_current": drawn,
         "sigma_n": sigma,
         "lsb": lsb,
         "lsb_over_noise": lsb / sigma,
@@ -292,6 +316,52 @@ def noise_ramps(seed, psd, step, windows, node_count=2):
     return waves
 
 
+def noise_window(balance):
+    """Length of the noise and test-current window after each release: ten time constants and 1 ns, within 1 to 8 ns."""
+    return min(NOISE_WINDOW_MOST, max(NOISE_WINDOW_LEAST, 10 * balance["tau"] + 1e-9))
+
+
+def recovery(run, balance):
+    """Recovery time constant of each bit's cascode source with bank A at full code, in the precharge phase.
+
+    A core node that resolves low pulls the sources of its enabled bits down, and
+    each recovers through its cascode while the node is precharged. Returns the
+    time constants in s, bit 0 first, from the pole of each source node's
+    impedance at that operating point.
+    """
+    lines = [
+        "VSUP vdd 0 {vdd}",
+        "VCLK clk 0 {vdd}",
+        "VRST rst_n 0 {vdd}",
+        *[f"VT{k} {port} 0 {{vdd*{1 if port.startswith('ta') else 0}}}" for k, port in enumerate(trim_ports().split())],
+        f"X1 vdd 0 clk rst_n {trim_ports()} bit out_a out_b orcite_analog_probe",
+        *[f"IS{k} 0 x1.xcore.xta.s{k} dc 0 ac 0" for k in range(BIT_COUNT)],
+        NODE_TIES,
+        ".control",
+        "set num_threads=1",
+        "op",
+    ]
+    for k in range(BIT_COUNT):
+        lines += [f"alter @IS{k}[acmag] = 1", f"ac dec 20 1e5 {NOISE_BAND[1]:g}",
+                  f"let source_{k} = mag(v(x1.xcore.xta.s{k}))", f"wrdata recovery_{k}.txt source_{k}",
+                  f"alter @IS{k}[acmag] = 0"]
+    lines.append(".endc")
+    run.simulate("recovery", "\n".join(lines))
+    taus = []
+    for k in range(BIT_COUNT):
+        table = numpy.loadtxt(run.folder / f"recovery_{k}.txt")
+        if table.ndim != 2 or table.shape[1] < 2:
+            raise RuntimeError(f"recovery_{k}.txt holds no AC data")
+        taus.append(pole_time(table[:, 0], numpy.abs(table[:, 1])))
+    return taus
+
+
+def recovery_memory(taus, code, hold):
+    """Units of current left unrecovered at release, the sum of 2^k exp(-hold / tau_k) over the enabled bits of code."""
+    bits, _ = code_bits(abs(code))
+    return sum(2 ** k * math.exp(-hold / tau) for k, (bit, tau) in enumerate(zip(bits, taus)) if bit)
+
+
 def print_balance(balance):
     print(f"sigma_n_mv = {balance['sigma_n'] * 1e3:.6g}")
     print(f"lsb_mv = {balance['lsb'] * 1e3:.6g}")
@@ -305,66 +375,140 @@ def print_balance(balance):
 # Noiseless trim search
 
 PERIOD = 20e-9
-FIRST_CYCLE = 20
-PRESET = {1: -255, 0: 255}
+FIRST_CYCLE = 0
+TEST_EDGE = 20e-12
+# A windowed current flows from the falling clock edge to 1.5 ns before the next precharge.
+# A window as short as the noise's would end while a decision near the flip is still open, and
+# the bank alone would then settle it, so the bits would not change monotonically with the current.
+TEST_WINDOW = PERIOD / 2 - 1.5e-9
+# A static test current stops this long before its test cycle ends, so that the next
+# preset cycle starts from zero and the points of the waveform stay in order
+STATIC_GAP = 1e-9
+# The largest time step of a search: the clock and the current edges are breakpoints, and the
+# solver takes its own fine steps through each release, so a quiet half-cycle needs few points
+SEARCH_MAX_STEP = 1e-9
 
 
-def search_cycles(run, name, tests):
-    """Resolve each (prior bit, code) of tests once, each after a preset cycle that gives the prior bit.
+class Test(NamedTuple):
+    """One decision of a search: its prior bit, its code and a test current.
 
-    Returns a list of (prior, code, bit, resolve time in ns).
+    A positive current is drawn from out_a and a negative one from out_b, so a
+    current acts on the decision as a positive or negative code does. A windowed
+    current flows from the falling clock edge through the evaluation; a static one
+    flows through the preset and the test cycle, as the bank's own current does.
     """
-    codes = []
-    for prior, code in tests:
-        codes += [PRESET[prior], code]
-    cycles = FIRST_CYCLE + len(codes)
+    prior: int
+    code: int
+    current: float = 0.0
+    static: bool = False
 
-    # Change each code early in the precharge half, as the logic does
-    sources = []
-    for index, port in enumerate(trim_ports().split()):
-        bank, k = port[1], int(port[2:])
+
+class Outcome(NamedTuple):
+    test: Test
+    bit: int
+    resolve_ns: float
+
+
+def dc_equivalent(balance, current):
+    """Shift of the balanced-point difference, in V, that a DC test current causes.
+
+    current is signed as in Test. With the test current drawn from its node, the
+    forcing source of the code-0 sweep carries share times the current more, so
+    the equilibrium moves to where the sweep's own current cancels that.
+    """
+    difference, forcing = balance["curve"]
+    if current == 0:
+        return 0.0
+    share = balance["share"]["a" if current > 0 else "b"]
+    point, _, _ = equilibrium(difference, forcing + share * abs(current), difference)
+    zero, _, _ = equilibrium(difference, forcing, difference)
+    return point - zero
+
+
+def test_waves(tests, force):
+    """PWL points of the test and preset currents at each node, for tests that follow one settling cycle.
+
+    Each test takes a preset cycle and a test cycle. The preset draws its test current
+    plus force from out_a for a prior 0, or from out_b for a prior 1, over the window,
+    so the prior bit is set without a change of code.
+    """
+    spans = {"test_a": [], "test_b": [], "preset_a": [], "preset_b": []}
+    for index, test in enumerate(tests):
+        preset_start = (FIRST_CYCLE + 2 * index) * PERIOD
+        side = "a" if test.current > 0 else "b"
+        if test.current and test.static:
+            spans[f"test_{side}"].append((preset_start, preset_start + 2 * PERIOD - STATIC_GAP, abs(test.current)))
+        elif test.current:
+            start = preset_start + 1.5 * PERIOD
+            spans[f"test_{side}"].append((start, start + TEST_WINDOW, abs(test.current)))
+        start = preset_start + 0.5 * PERIOD
+        spans["preset_a" if test.prior == 0 else "preset_b"].append((start, start + TEST_WINDOW, abs(test.current) + force))
+    waves = {}
+    for name, found in spans.items():
         points = [(0.0, 0.0)]
-        level = 0
-        for position, code in enumerate(codes):
-            bank_a, bank_b = code_bits(code)
-            wanted = (bank_a if bank == "a" else bank_b)[k]
-            if wanted != level:
-                start = (FIRST_CYCLE + position) * PERIOD + 1e-9
-                points += [(start, level), (start + 50e-12, wanted)]
-                level = wanted
-        pairs = " ".join(f"{t:.6g} {{vdd*{v}}}" for t, v in points)
-        sources.append(f"VT{index} {port}_s 0 PWL({pairs})\nRT{index} {port}_s {port} 2k")
-    stop = cycles * PERIOD + 1e-9
+        for start, end, amplitude in found:
+            points += [(start, 0.0), (start + TEST_EDGE, amplitude), (end, amplitude), (end + TEST_EDGE, 0.0)]
+        if len(points) == 1:
+            points.append((PERIOD, 0.0))
+        waves[name] = points
+    return waves
+
+
+def cycle_tests(run, name, tests, force):
+    """Resolve each test once, after a preset cycle that gives its prior bit.
+
+    Tests of one code share a transient that starts from the operating point at that
+    code, so that no code change moves the bias during a search. Returns one Outcome
+    for each test, in order.
+    """
+    groups = {}
+    for index, test in enumerate(tests):
+        groups.setdefault(test.code, []).append(index)
     lines = [
         "VSUP vdd 0 {vdd}",
         f"VCLK clk_s 0 PULSE(0 {{vdd}} 0 100p 100p {PERIOD / 2 - 100e-12:.6g} {PERIOD:.6g})",
         "RCLK clk_s clk 1k",
-        "VRST rst_s 0 PWL(0 0 300n 0 300.1n {vdd})",
+        "VRST rst_s 0 {vdd}",
         "RRST rst_s rst_n 1k",
-        *sources,
+        ".param " + " ".join(f"b{port}=0" for port in trim_ports().split()),
+        *[f"VT{k} {port}_s 0 {{vdd*b{port}}}\nRT{k} {port}_s {port} 2k" for k, port in enumerate(trim_ports().split())],
+        *[f"I{source.upper()} out_{source[-1]} 0 PWL(0 0 1 0)" for source in ("test_a", "test_b", "preset_a", "preset_b")],
         f"X1 vdd 0 clk rst_n {trim_ports()} bit out_a out_b orcite_analog_probe",
         "CBIT bit 0 2f",
         NODE_TIES,
         ".control",
         "set num_threads=1",
         "save v(out_a) v(out_b) v(x1.foot)",
-        f"tran 100p {stop:.6g}",
-        f"write {name}.raw",
-        ".endc",
     ]
+    for group, (code, members) in enumerate(groups.items()):
+        bank_a, bank_b = code_bits(code)
+        levels = dict(zip(trim_ports().split(), bank_a + bank_b))
+        lines += [f"alterparam b{port}={level}" for port, level in levels.items()]
+        lines.append("reset")
+        for source, points in test_waves([tests[k] for k in members], force).items():
+            values = " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
+            lines.append(f"alter I{source.upper()} pwl = [ {values} ]")
+        stop = (FIRST_CYCLE + 2 * len(members)) * PERIOD + 1e-9
+        lines += [f"tran 100p {stop:.6g} 0 {SEARCH_MAX_STEP:.6g}", f"write {name}_{group}.raw"]
+    lines.append(".endc")
     run.simulate(name, "\n".join(lines))
-    data = measure.read_raw(run.folder / f"{name}.raw")
-    time_axis = data["time"]
-    releases = rising_edges(time_axis, data["v(x1.foot)"], run.vdd / 2)
-    wanted = []
-    for position in range(1, len(codes), 2):
-        cycle = FIRST_CYCLE + position
-        inside = [t for t in releases if cycle * PERIOD + PERIOD / 2 <= t < (cycle + 1) * PERIOD]
-        if len(inside) != 1:
-            raise RuntimeError(f"cycle {cycle} of {name} has {len(inside)} releases")
-        wanted.append(inside[0])
-    times, bits = measure.resolve_times(time_axis, data["v(out_a)"], data["v(out_b)"], wanted, run.vdd)
-    return [(prior, code, int(bit), float(t)) for (prior, code), bit, t in zip(tests, bits, times)]
+
+    outcomes = [None] * len(tests)
+    for group, members in enumerate(groups.values()):
+        data = measure.read_raw(run.folder / f"{name}_{group}.raw")
+        time_axis = data["time"]
+        releases = rising_edges(time_axis, data["v(x1.foot)"], run.vdd / 2)
+        wanted = []
+        for position in range(len(members)):
+            cycle = FIRST_CYCLE + 2 * position + 1
+            inside = [t for t in releases if cycle * PERIOD + PERIOD / 2 <= t < (cycle + 1) * PERIOD]
+            if len(inside) != 1:
+                raise RuntimeError(f"cycle {cycle} of {name}_{group} has {len(inside)} releases")
+            wanted.append(inside[0])
+        times, bits = measure.resolve_times(time_axis, data["v(out_a)"], data["v(out_b)"], wanted, run.vdd)
+        for index, bit, resolve in zip(members, bits, times):
+            outcomes[index] = Outcome(tests[index], int(bit), float(resolve))
+    return outcomes
 
 
 def rising_edges(time_axis, values, level):
@@ -377,13 +521,11 @@ def rising_edges(time_axis, values, level):
     return edges
 
 
-def bracket(results, prior):
-    """(low, high) codes around the flip for one prior bit, or None."""
-    chosen = sorted({(code, bit) for p, code, bit, _ in results if p == prior})
-    codes = [code for code, _ in chosen]
-    bits = [bit for _, bit in chosen]
+def bracket(points):
+    """(low, high) around the change of a noiseless sweep of (position, bit) pairs, or None with no change."""
+    chosen = sorted(set(points))
     try:
-        return measure.flip_code(codes, bits)
+        return measure.flip_code([position for position, _ in chosen], [bit for _, bit in chosen])
     except ValueError as error:
         if str(error).startswith("bit stays"):
             return None
@@ -394,50 +536,123 @@ def clamp(code):
     return max(-255, min(255, int(round(code))))
 
 
-def find_flips(run, predicted):
-    """Flip code after a 1 and after a 0, with tau, from a coarse-to-fine noiseless search."""
-    results = []
-    centre = clamp(predicted)
-    plan = sorted({clamp(centre + offset) for offset in (-96, -48, -24, -12, -6, 0, 6, 12, 24, 48, 96)})
-    run_index = 0
-    brackets = {}
-    while True:
-        run_index += 1
-        if run_index > 6:
-            raise RuntimeError("the trim search did not narrow within 6 runs")
-        tests = [(prior, code) for prior in (1, 0) for code in plan]
-        results += search_cycles(run, f"search{run_index}", tests)
-        brackets = {prior: bracket(results, prior) for prior in (1, 0)}
+def interpolate_flip(samples, low, high, tau):
+    """Flip between the bracketing positions low and high from their resolve times.
+
+    samples maps position to resolve time in ns. tau, in ns, is refitted from the
+    samples where at least three lie off the flip at two distances or more, and
+    taken as given otherwise.
+    """
+    flip = (low + high) / 2
+    for _ in range(4):
+        try:
+            tau = measure.fit_tau(list(samples), list(samples.values()), flip)
+        except ValueError:
+            pass
+        flip = measure.interpolated_flip(low, samples[low], high, samples[high], tau)
+    return flip, tau
+
+
+def find_flips(run, centre, tau_guess, force):
+    """Flip code after a 1 and after a 0, with tau, from a noiseless search around centre.
+
+    Returns ({prior: flip}, {prior: tau}, outcomes), or None when the bit does not change
+    anywhere in the trim range.
+    """
+    outcomes = []
+    centre = clamp(centre)
+    plan = sorted({clamp(centre + offset) for offset in (-2, -1, 0, 1, 2)})
+    for run_index in range(1, 7):
+        tests = [Test(prior, code) for prior in (1, 0) for code in plan]
+        outcomes += cycle_tests(run, f"search{run_index}", tests, force)
+        brackets = {prior: bracket([(o.test.code, o.bit) for o in outcomes if o.test.prior == prior]) for prior in (1, 0)}
+        known = sorted({o.test.code for o in outcomes})
         lost = [prior for prior, found in brackets.items() if found is None]
         if lost:
-            known = sorted({code for _, code, _, _ in results})
-            if known[0] == -255 and known[-1] == 255 and len(known) >= 17:
+            if known[0] == -255 and known[-1] == 255:
                 return None
-            plan = list(range(-255, 256, 32)) + [255]
+            bits = [o.bit for o in outcomes if o.test.prior == lost[0]]
+            # A bit that stays 1 needs higher codes, one that stays 0 lower codes
+            edge = known[-1] if bits[0] == 1 else known[0]
+            step = 1 if bits[0] == 1 else -1
+            plan = sorted({clamp(edge + step * 2 ** k) for k in range(2, 8)})
             continue
-        wide = [found for found in brackets.values() if found[1] - found[0] > 8]
+        wide = [found for found in brackets.values() if found[1] - found[0] > 1]
         if not wide:
             break
-        plan = sorted({clamp(low + (high - low) * share / 6) for low, high in wide for share in range(1, 6)})
-
-    # Fill every code near both flips for the fit
-    low = min(found[0] for found in brackets.values()) - 3
-    high = max(found[1] for found in brackets.values()) + 3
-    plan = [code for code in range(clamp(low), clamp(high) + 1)]
-    done = {(prior, code) for prior, code, _, _ in results}
-    tests = [(prior, code) for prior in (1, 0) for code in plan if (prior, code) not in done]
-    if tests:
-        results += search_cycles(run, "search_fine", tests)
+        plan = sorted({code for low, high in wide for code in range(low + 1, high)} - set(known))
+        if len(plan) > 12:
+            plan = sorted({clamp(low + (high - low) * share / 8) for low, high in wide for share in range(1, 8)})
+    else:
+        raise RuntimeError("the trim search did not narrow within 6 runs")
 
     flips, taus = {}, {}
     for prior in (1, 0):
-        chosen = sorted((code, t) for p, code, _, t in results if p == prior and low <= code <= high)
-        code_low, code_high = bracket(results, prior)
-        times = dict(chosen)
-        flip = (code_low + code_high) / 2
-        tau = None
-        for _ in range(4):
-            tau = measure.fit_tau([code for code, _ in chosen], [t for _, t in chosen], flip)
-            flip = measure.interpolated_flip(code_low, times[code_low], code_high, times[code_high], tau)
-        flips[prior], taus[prior] = flip, tau
-    return flips, taus, results
+        low, high = brackets[prior]
+        samples = {o.test.code: o.resolve_ns for o in outcomes if o.test.prior == prior and abs(o.test.code - low) <= 8}
+        flips[prior], taus[prior] = interpolate_flip(samples, low, high, tau_guess)
+    return flips, taus, outcomes
+
+
+# Flip test currents
+
+class FlipRequest(NamedTuple):
+    """A code and prior bit at which the test current that flips the decision is wanted."""
+    prior: int
+    code: int
+    static: bool = False
+
+
+def flip_currents(run, requests, guesses, spreads, tau, label, fine, force):
+    """Test current at the flip for each request, in A, signed as in Test.
+
+    guesses and spreads give each request's first currents, guess and guess plus or
+    minus spread (more points where spreads holds a list of offsets). Every run tests
+    all requests still open; a request without a change widens, one with a bracket
+    wider than fine narrows. The flip is interpolated between the bracketing currents
+    from their resolve times.
+    """
+    plans = []
+    for guess, spread in zip(guesses, spreads):
+        offsets = spread if isinstance(spread, (list, tuple)) else (-spread, 0.0, spread)
+        plans.append(sorted({guess + offset for offset in offsets}))
+    samples = [dict() for _ in requests]
+    results = [None] * len(requests)
+    for run_index in range(1, 7):
+        tests, owners = [], []
+        for index, request in enumerate(requests):
+            if results[index] is None:
+                for current in plans[index]:
+                    tests.append(Test(request.prior, request.code, current, request.static))
+                    owners.append(index)
+        if not tests:
+            break
+        for owner, outcome in zip(owners, cycle_tests(run, f"{label}{run_index}", tests, force)):
+            samples[owner][outcome.test.current] = (outcome.bit, outcome.resolve_ns)
+        for index, found in enumerate(samples):
+            if results[index] is not None:
+                continue
+            currents = sorted(found)
+            edges = bracket([(current, found[current][0]) for current in currents])
+            width = currents[-1] - currents[0]
+            if edges is None:
+                # The bit stays 1 below the flip current and 0 above it
+                step = max(width, fine)
+                plans[index] = ([currents[-1] + step * k for k in (1, 3)] if found[currents[0]][0] == 1
+                                else [currents[0] - step * k for k in (1, 3)])
+                continue
+            low, high = edges
+            if high - low > fine:
+                times = {current: found[current][1] for current in (low, high)}
+                middle, _ = interpolate_flip(times, low, high, tau)
+                middle = min(max(middle, low + fine / 4), high - fine / 4)
+                plans[index] = [middle - fine / 4, middle + fine / 4]
+                continue
+            times = {current: time for current, (_, time) in found.items() if low - 4 * fine <= current <= high + 4 * fine}
+            results[index], _ = interpolate_flip(times, low, high, tau)
+            request = requests[index]
+            say(f"{label}: code {request.code}, prior {request.prior}{', static' if request.static else ''}: "
+                f"flip at {results[index] * 1e9:.2f} nA between {low * 1e9:.2f} and {high * 1e9:.2f} nA")
+    if None in results:
+        raise RuntimeError(f"{label}: the flip currents did not narrow within 6 runs")
+    return results
