@@ -25,9 +25,9 @@ XMP2 drain top VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XMP4 drain upper VDD VDD sg13_lv_pmos w=0.15u l=16u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * Reference unit
-* Eighty fingers of the bank's 0.8 x 4 um source. Its drain is held a gate
+* Eighty fingers of the bank's 0.4 x 8 um source. Its drain is held a gate
 * drop above vbias so that it stays in saturation at every corner.
-XMD drain vbias VSS VSS sg13_lv_nmos w=64u l=4u ng=80 as=12.4p ad=12.16p ps=96.6u pd=94.4u
+XMD drain vbias VSS VSS sg13_lv_nmos w=32u l=8u ng=80 as=6.2p ad=6.08p ps=63.8u pd=62.4u
 
 * vbias hold capacitor
 * A core node that resolves low pulls the enabled sources' drains down, and they
@@ -45,15 +45,15 @@ XMF drain drain vbias VSS sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1
 XMS vbias bottom VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Cascode bias, vcasc = vx + Vgs of a bank cascode
-* vx is 0.22 of the supply from a ratio of like resistors, inside the window
+* vx is 0.19 of the supply from a ratio of like resistors, inside the window
 * between the sources' saturation and the core's balanced level at every corner.
 * Both are unbent, because the kit adds a fixed resistance for each bend.
 XRT VDD vx VSS rhigh w=0.5u l=300u b=0
-XRB vx VSS VSS rhigh w=0.5u l=85u b=0
-* Replica cascode at the density of bits 3 to 7, about eight units per 0.15 um,
+XRB vx VSS VSS rhigh w=0.5u l=70u b=0
+* Replica cascode finger at the density of bits 3 to 7, about eight units,
 * fed a fifth of the stack branch less the PMOS replica's sink below
 XMPA cascode_ref top VDD VDD sg13_lv_pmos w=0.2u l=2u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XMR cascode_ref cascode_ref vx VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMR cascode_ref cascode_ref vx VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * Level shift down by the Vsg of the output follower's replica
 XMLP cascode_ref follower_gate follower_gate cascode_ref sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMLN follower_gate bottom VSS VSS sg13_lv_nmos w=0.2u l=2u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
@@ -74,7 +74,7 @@ XMBP1 boost_output top VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=
 XMBP2 boost_output top VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBP3 boost_output top VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBN boost_tail rst VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-XMBD drain vbias boost_tail VSS sg13_lv_nmos w=192u l=4u ng=240 as=36.72p ad=36.48p ps=285.4u pd=283.2u
+XMBD drain vbias boost_tail VSS sg13_lv_nmos w=96u l=8u ng=240 as=18.36p ad=18.24p ps=188.6u pd=187.2u
 
 * Reset inverters
 XMIN rst rst_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
