@@ -55,11 +55,21 @@ def test_equilibrium_needs_one_crossing():
         orcite_bench.equilibrium(difference, difference ** 2 - 0.001, difference)
 
 
+@pytest.mark.xfail(strict=True, reason="equilibrium counts a sweep point that carries exactly zero current "
+                                       "as two crossings")
+def test_equilibrium_on_a_sweep_point():
+    difference = numpy.linspace(-0.1, 0.1, 101)
+    point, _, _ = orcite_bench.equilibrium(difference, 50e-6 * (difference - difference[60]), difference)
+    assert point == pytest.approx(difference[60], abs=1e-12)
+
+
 # Step currents to LSB figures
 
-def balance_result(bank_a, bank_b, v_zero=0.002, v_plus=-0.05, v_minus=0.05, sigma=1e-3):
+def balance_result(bank_a, bank_b, v_zero=0.002, v_plus=-0.05, v_minus=0.05, sigma=1e-3, share=(0.5, -0.5)):
+    curve = (numpy.linspace(-0.3, 0.3, 7), numpy.linspace(-3e-6, 3e-6, 7))
     return {"sigma_n": sigma, "plus": (v_plus, 0, 0), "minus": (v_minus, 0, 0), "zero": (v_zero, 0, 1e-4),
-            "bank_a": numpy.array(bank_a), "bank_b": numpy.array(bank_b), "current_psd": 1e-24}
+            "bank_a": numpy.array(bank_a), "bank_b": numpy.array(bank_b), "current_psd": 1e-24,
+            "curve": curve, "share": {"a": share[0], "b": share[1]}}
 
 
 def test_summary_ideal_bank():
@@ -69,8 +79,15 @@ def test_summary_ideal_bank():
     assert summary["lsb_over_noise"] == pytest.approx(0.1 / 510 / 1e-3)
     assert summary["largest_step_lsb"] == pytest.approx(1.0)
     assert summary["smallest_step_lsb"] == pytest.approx(1.0)
-    # Positive codes lower the difference, so the flip of a positive offset is positive
+    # Positive codes lower the difference here, so the flip of a positive offset is positive
     assert summary["predicted_flip"] == pytest.approx(0.002 / (0.1 / 510))
+
+
+def test_summary_predicted_flip_follows_the_sweep_direction():
+    ideal = [2.0 ** k * 1e-8 for k in range(8)]
+    rising = orcite_bench.summarise(balance_result(ideal, [-x for x in ideal], v_plus=0.05, v_minus=-0.05))
+    assert rising["predicted_flip"] == pytest.approx(-0.002 / (0.1 / 510))
+    assert rising["lsb"] == pytest.approx(0.1 / 510)
 
 
 def test_summary_carry_error():
@@ -93,6 +110,45 @@ def test_summary_non_monotonic_step():
     bank[7] *= 0.9
     summary = orcite_bench.summarise(balance_result(bank, [-x for x in bank]))
     assert summary["smallest_step_lsb"] < 0
+
+
+# Bank current per code from the test-current shares
+
+def test_summary_unit_current_from_shares():
+    unit = 13e-9
+    # Unequal shares, so a swapped side or a missing division gives another answer
+    share_a, share_b = -0.6, 0.4
+    bank_a = [share_a * 2 ** k * unit for k in range(8)]
+    bank_b = [share_b * 2 ** k * unit for k in range(8)]
+    summary = orcite_bench.summarise(balance_result(bank_a, bank_b, share=(share_a, share_b)))
+    assert summary["unit_current"] == pytest.approx(unit, rel=1e-9)
+    assert summary["share"] == {"a": share_a, "b": share_b}
+    assert summary["curve"][0][0] == pytest.approx(-0.3)
+
+
+def test_summary_unit_current_unequal_banks():
+    share_a, share_b = -0.5, 0.5
+    bank_a = [share_a * 2 ** k * 10e-9 for k in range(8)]
+    bank_b = [share_b * 2 ** k * 30e-9 for k in range(8)]
+    summary = orcite_bench.summarise(balance_result(bank_a, bank_b, share=(share_a, share_b)))
+    assert summary["unit_current"] == pytest.approx(20e-9, rel=1e-9)
+
+
+def test_summary_shares_of_one_sign_fail():
+    bank = [2.0 ** k * 1e-8 for k in range(8)]
+    with pytest.raises(RuntimeError):
+        orcite_bench.summarise(balance_result(bank, [-x for x in bank], share=(0.5, 0.5)))
+    with pytest.raises(RuntimeError):
+        orcite_bench.summarise(balance_result(bank, [-x for x in bank], share=(0.0, -0.5)))
+
+
+@pytest.mark.parametrize("name", ["curve", "share", "sigma_n", "bank_b"])
+def test_summary_missing_input_fails(name):
+    bank = [2.0 ** k * 1e-8 for k in range(8)]
+    result = balance_result(bank, [-x for x in bank])
+    del result[name]
+    with pytest.raises(KeyError):
+        orcite_bench.summarise(result)
 
 
 # Pole and noise ramps
@@ -138,17 +194,41 @@ def test_rising_edges_interpolated():
 # Flip bracket
 
 def test_bracket_both_orders():
-    results = [(1, code, int(code < 7), 1.0) for code in (0, 10, 5, 8, 6, 20)]
-    assert orcite_bench.bracket(results, 1) == (6, 8)
-    assert orcite_bench.bracket(list(reversed(results)), 1) == (6, 8)
-    with pytest.raises(ValueError):
-        orcite_bench.bracket(results, 0)
+    points = [(code, int(code < 7)) for code in (0, 10, 5, 8, 6, 20)]
+    assert orcite_bench.bracket(points) == (6, 8)
+    assert orcite_bench.bracket(list(reversed(points))) == (6, 8)
 
 
-def test_bracket_no_change_and_reversed():
-    assert orcite_bench.bracket([(1, code, 1, 1.0) for code in range(5)], 1) is None
+def test_bracket_currents():
+    points = [(current * 1e-9, int(current < 2.5)) for current in (-4.0, 1.0, 2.0, 3.0, 7.0)]
+    low, high = orcite_bench.bracket(points)
+    assert (low, high) == (pytest.approx(2e-9), pytest.approx(3e-9))
+    assert orcite_bench.bracket([(-3e-9, 1), (-1e-9, 0)]) == (pytest.approx(-3e-9), pytest.approx(-1e-9))
+
+
+def test_bracket_repeated_point_counts_once():
+    points = [(code, int(code < 3)) for code in (0, 2, 4, 2, 4)]
+    assert orcite_bench.bracket(points) == (2, 4)
+
+
+def test_bracket_no_change():
+    assert orcite_bench.bracket([(code, 1) for code in range(5)]) is None
+    assert orcite_bench.bracket([(code, 0) for code in range(5)]) is None
+    assert orcite_bench.bracket([(3, 1)]) is None
+
+
+def test_bracket_garbled_sweeps_fail():
+    # Reversed polarity, two changes, one position with both bits, and a bit that is no bit
     with pytest.raises(ValueError):
-        orcite_bench.bracket([(1, code, int(code > 2), 1.0) for code in range(5)], 1)
+        orcite_bench.bracket([(code, int(code > 2)) for code in range(5)])
+    with pytest.raises(ValueError):
+        orcite_bench.bracket([(0, 1), (1, 0), (2, 1), (3, 0)])
+    with pytest.raises(ValueError):
+        orcite_bench.bracket([(0, 1), (2, 1), (2, 0), (4, 0)])
+    with pytest.raises(ValueError):
+        orcite_bench.bracket([(0, 1), (1, 2)])
+    with pytest.raises(ValueError):
+        orcite_bench.bracket([])
 
 
 # Harness log
