@@ -15,7 +15,6 @@ import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 NOISE_BAND = (50e6, 100e9)
-NOISE_WINDOW_LEAST = 1e-9
 TEST_PROBE = 100e-9
 NOISE_WINDOW_MOST = 8e-9
 
@@ -224,7 +223,9 @@ def balanced_point(run):
 def equilibrium(difference, current, common):
     """(difference, common mode, slope) where the forcing source carries no current."""
     signs = numpy.sign(current)
-    crossings = numpy.nonzero(signs[:-1] * signs[1:] <= 0)[0]
+    # Count a sweep point that carries exactly no current once, as the interval that it starts
+    crossings = [k for k in range(len(current) - 1)
+                 if signs[k] * signs[k + 1] < 0 or (signs[k] == 0 and (k == 0 or signs[k - 1] != 0))]
     if len(crossings) != 1:
         raise RuntimeError(f"the forced sweep shows {len(crossings)} equilibria, not one")
     k = crossings[0]
@@ -317,8 +318,11 @@ def noise_ramps(seed, psd, step, windows, node_count=2):
 
 
 def noise_window(balance):
-    """Length of the noise and test-current window after each release: ten time constants and 1 ns, within 1 to 8 ns."""
-    return min(NOISE_WINDOW_MOST, max(NOISE_WINDOW_LEAST, 10 * balance["tau"] + 1e-9))
+    """Length of the noise window after each release: ten time constants and 1 ns, at most 8 ns."""
+    tau = balance["tau"]
+    if not tau > 0:
+        raise ValueError(f"the balanced point's time constant is {tau}")
+    return min(NOISE_WINDOW_MOST, 10 * tau + 1e-9)
 
 
 def recovery(run, balance):
@@ -358,6 +362,8 @@ def recovery(run, balance):
 
 def recovery_memory(taus, code, hold):
     """Units of current left unrecovered at release, the sum of 2^k exp(-hold / tau_k) over the enabled bits of code."""
+    if len(taus) != BIT_COUNT:
+        raise ValueError(f"{len(taus)} recovery time constants for {BIT_COUNT} bits")
     bits, _ = code_bits(abs(code))
     return sum(2 ** k * math.exp(-hold / tau) for k, (bit, tau) in enumerate(zip(bits, taus)) if bit)
 
@@ -434,6 +440,8 @@ def test_waves(tests, force):
     """
     spans = {"test_a": [], "test_b": [], "preset_a": [], "preset_b": []}
     for index, test in enumerate(tests):
+        if test.prior not in (0, 1):
+            raise ValueError(f"prior bit {test.prior!r} is not 0 or 1")
         preset_start = (FIRST_CYCLE + 2 * index) * PERIOD
         side = "a" if test.current > 0 else "b"
         if test.current and test.static:
@@ -569,11 +577,11 @@ def find_flips(run, centre, tau_guess, force):
         known = sorted({o.test.code for o in outcomes})
         lost = [prior for prior, found in brackets.items() if found is None]
         if lost:
-            if known[0] == -255 and known[-1] == 255:
-                return None
             bits = [o.bit for o in outcomes if o.test.prior == lost[0]]
             # A bit that stays 1 needs higher codes, one that stays 0 lower codes
             edge = known[-1] if bits[0] == 1 else known[0]
+            if edge == (255 if bits[0] == 1 else -255):
+                return None
             step = 1 if bits[0] == 1 else -1
             plan = sorted({clamp(edge + step * 2 ** k) for k in range(2, 8)})
             continue

@@ -55,8 +55,6 @@ def test_equilibrium_needs_one_crossing():
         orcite_bench.equilibrium(difference, difference ** 2 - 0.001, difference)
 
 
-@pytest.mark.xfail(strict=True, reason="equilibrium counts a sweep point that carries exactly zero current "
-                                       "as two crossings")
 def test_equilibrium_on_a_sweep_point():
     difference = numpy.linspace(-0.1, 0.1, 101)
     point, _, _ = orcite_bench.equilibrium(difference, 50e-6 * (difference - difference[60]), difference)

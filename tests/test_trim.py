@@ -158,7 +158,7 @@ def test_flip_request_fields():
 
 def test_noise_window_known_answers():
     assert orcite_bench.noise_window({"tau": 0.2e-9}) == pytest.approx(3e-9)
-    assert orcite_bench.noise_window({"tau": 0.0}) == pytest.approx(1e-9)
+    assert orcite_bench.noise_window({"tau": 0.01e-9}) == pytest.approx(1.1e-9)
     assert orcite_bench.noise_window({"tau": 2e-9}) == pytest.approx(8e-9)
 
 
@@ -169,8 +169,7 @@ def test_noise_window_missing_tau_fails():
         orcite_bench.noise_window({"tau": None})
 
 
-@pytest.mark.xfail(strict=True, reason="noise_window clamps a negative or NaN tau to the 1 ns floor instead of failing")
-@pytest.mark.parametrize("tau", [-0.2e-9, float("nan")])
+@pytest.mark.parametrize("tau", [-0.2e-9, 0.0, float("nan")])
 def test_noise_window_garbled_tau_fails(tau):
     with pytest.raises((ValueError, RuntimeError)):
         orcite_bench.noise_window({"tau": tau})
@@ -200,8 +199,6 @@ def test_recovery_memory_garbled_input_fails():
         orcite_bench.recovery_memory([0.0] * 8, 1, 10e-9)
 
 
-@pytest.mark.xfail(strict=True, reason="recovery_memory zips the code's bits with the taus, "
-                                       "so a short list drops the high bits")
 def test_recovery_memory_needs_a_tau_for_every_bit():
     with pytest.raises((ValueError, RuntimeError)):
         orcite_bench.recovery_memory([1e-9] * 7, 255, 10e-9)
@@ -375,8 +372,6 @@ def test_waves_garbled_test_fails():
         orcite_bench.test_waves([(0, 5)], 10e-9)
 
 
-@pytest.mark.xfail(strict=True, reason="test_waves presets from out_b for any prior other than 0, "
-                                       "so a garbled prior passes")
 def test_waves_garbled_prior_fails():
     with pytest.raises((ValueError, RuntimeError)):
         orcite_bench.test_waves([Decision(2, 5, 1e-9)], 10e-9)
@@ -580,8 +575,6 @@ def test_find_flips_non_monotonic_fails(monkeypatch):
         orcite_bench.find_flips(None, 0, TAU, 1e-6)
 
 
-@pytest.mark.xfail(strict=True, reason="find_flips returns None only once both ends of the range were tested, "
-                                       "so a flip beyond one end repeats that end until the search gives up")
 @pytest.mark.parametrize("flip", [300.0, -300.0])
 def test_find_flips_beyond_the_range_gives_none(monkeypatch, flip):
     monkeypatch.setattr(orcite_bench, "cycle_tests", CodeStub({0: flip, 1: flip}))
