@@ -1,10 +1,14 @@
 Design review
 =============
 
-The plan of Orcite was reviewed before design work by reading and arithmetic only. Each finding below
-gives the failing case found then, its severity, the fix carried into the design, and the test or run
-that covers it. Where the covering part is not built yet, the row says so, and the part stands in
-``signoff/pending``.
+The plan of Orcite was reviewed twice by reading and arithmetic only: once before any design work,
+and once more after the first transistor cut showed that its trim bank acted by switched charge.
+Each finding below gives the failing case, its severity, the fix carried into the design, and the
+test or run that covers it. Where the covering part is not built yet, the row says so, and the part
+stands in ``signoff/pending``. Figure names are those that the benches print.
+
+First review: the plan
+----------------------
 
 .. list-table::
    :header-rows: 1
@@ -19,27 +23,30 @@ that covers it. Where the covering part is not built yet, the row says so, and t
      - A 1 x 0.3 um pair at ss_cold has an offset-to-noise ratio of 7.9 to 9, so no LSB of at most
        0.2 sigma also spans five sigma of offset unless the ratio stays near 8.
      - high
-     - LSB/sigma targeted at 0.16 to 0.19 at ss_cold, bank current made to follow the core, other node
-       capacitance kept below the pair's gate capacitance.
-     - trim bench at all three corners (``offset_over_noise``, ``lsb_over_noise``, ``offset_over_range``)
+     - LSB/sigma targeted between 0.165 and 0.185 at every corner, bank current made to follow the
+       core, other node capacitance kept below the pair's gate capacitance.
+     - trim bench at all three corners over 20 samples (``offset_over_noise``, ``lsb_over_noise``,
+       ``offset_over_range``)
    * - R2
      - Judging the largest single step against 0.2 sigma would need about 12,000 um2 of sources per side.
      - high
-     - ``trim_lsb`` judges the nominal LSB over 510 codes; the largest step is printed beside it.
-     - trim bench ``largest_step_lsb`` and ``smallest_step_lsb``
+     - ``trim_lsb`` judges the nominal LSB over 510 codes and the decision LSB over about 200 codes;
+       the largest step is printed beside them.
+     - trim bench ``largest_step_lsb``, ``smallest_step_lsb`` and ``carry_step_lsb``
    * - R3
      - 255 repeated units put 35 fF of drain on each core node and change its capacitance with the code.
      - high
-     - One source per bit behind its switch and a minimum cascode at the node, so eight drains whose
-       capacitance does not depend on the code.
-     - trim bench ``smallest_step_lsb`` (positive when every step moves the same way); the extracted
-       capacitance figure waits for the drawn core
+     - One source per bit under cascodes at the core node, eight cascode drains whose capacitance
+       does not depend on the code.
+     - the project's row ``trim_monotonic`` (every code step moves the equilibrium the same way) and
+       its planted fault; the extracted capacitance figure waits for the drawn core
    * - R4
      - A NAND output latch loads the two core nodes differently after a 0 and after a 1, an offset of
        about 4 sigma that follows the last bit.
      - high
      - Matched inverters on both nodes, then a NOR latch that holds while both inverters are low.
-     - trim bench ``flip_after_one`` and ``flip_after_zero``; top bench ``lag1_correlation``
+     - trim bench ``flip_after_one`` and ``flip_after_zero`` and the project's row ``memory``; top
+       bench ``lag1_correlation``
    * - R5
      - A late bit runs through the step arithmetic with about 1 ns left at the slow Liberty corner.
      - high
@@ -49,8 +56,8 @@ that covers it. Where the covering part is not built yet, the row says so, and t
    * - R6
      - With repeated units a top run at ss_cold takes about 35 CPU-minutes, far past the CI budget.
      - high
-     - One device per bit, 20 ps noise steps, a noise window of ten time constants after each release,
-       and a run that stops after the closing sweep.
+     - One device per bit, noise samples no closer than the balanced point's pole needs, noise only
+       after each release, and a run that stops 100 bits after calibration.
      - ``top_cpu_s`` of each top run, recorded in the design notes
    * - R7
      - With tau = 0.5 ns a late bit among 2,000 is likely, and an unresolved bit could drop out.
@@ -69,19 +76,78 @@ that covers it. Where the covering part is not built yet, the row says so, and t
        discarded.
      - logic test cases for override after convergence and during the search
    * - R10
-     - vbias charges 1.5 pF from a few uA, so calibration could start on a moving bias.
+     - vbias charges its gate load from a few uA, so calibration could start on a moving bias.
      - medium
-     - orcite_bias adds a matched branch four times larger while ``rst_n`` is low; the top bench starts
+     - orcite_bias adds reference units and current while ``rst_n`` is low; the top bench starts
        from a supply ramp and releases reset at the minimum reset time.
-     - top bench ``vbias_settle_ns``; it still exceeds the release time at tt and ff_hot, and the item
-       stands in ``signoff/pending``
-   * - S1
-     - If the flip code after a 0 and after a 1 differ by about 2 sigma, calibration settles between them,
-       bits repeat with probability 0.84, and the ones fraction and a residual against the mean flip
-       code still pass.
+     - top bench ``vbias_settle_ns`` and ``vcasc_settle_ns`` against the release time
+
+Second review: the trim bank after the first transistor cut
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The footer-gated bank reset its nodes each precharge and refilled them from the core node at
+       release, so one unit acted like about 600 nA against its own 13 nA, while the residual and
+       trim_range, defined at the balanced point, still passed.
      - high
-     - Every cascode source is reset to VSS during precharge, so no bank node carries the last bit into
-       the next decision. The residual is judged against the worse of the two flip codes, and the top
-       bench prints the conditional entropy and repeat probability of ``rnd``.
-     - trim bench ``memory_over_noise``; top bench ``residual_sigma``, ``conditional_entropy``; the
-       model's conditional entropy waits for the model
+     - A static bank: every enabled source conducts in both phases under a cascode whose gate the
+       trim bit switches between vcasc and VSS, and nothing in the bank is clocked.
+     - trim bench ``current_check`` (a static bench current against the bank's DC current per code,
+       0.8 to 1.25) and the decision LSB inside ``lsb_over_noise``
+   * - R12
+     - The imbalance taken from the ones fraction of 100 calibrated bits carries 0.125 sigma rms of
+       sampling error, so 60 seed-corners give about two misses of 0.4 sigma on a sound design.
+     - medium
+     - The residual row measures the same imbalance at the calibrated code without sampling error.
+       The project's own imbalance row is folded into it, and the top bench keeps printing
+       ``ones_fraction`` and ``imbalance_sigma`` as information.
+     - top bench ``residual_sigma`` (row ``residual``)
+   * - R13
+     - With a series switch below the cascode, a disabled bit's node is pulled to VSS by a low
+       decision and recovers slowly, so the flip codes after a 1 and after a 0 differ by 1.8 codes
+       at ss_cold.
+     - high
+     - No series switch; a disabled bit's cascode has gate and source at VSS.
+     - trim bench ``memory_at_1_over_noise``, ``memory_minus_1_over_noise`` and the memory across the
+       major carry, all inside ``memory_over_noise`` (row ``memory``)
+   * - R14
+     - During the non-overlap gap both core nodes float while the static bank conducts, so the gap
+       adds a term to the LSB that follows gate delay rather than the pair.
+     - high
+     - orcite_clkbuf puts the footer about two gate delays behind ``pre_n``; the unit current is
+       sized from the larger of the nominal and the decision LSB at each corner.
+     - ``trim_lsb`` at each corner and sample; ``decision_over_nominal`` printed beside it
+   * - R15
+     - A decision LSB over 20 codes carries the mismatch of a few bits, so its seed spread at ss_cold
+       fails trim_lsb on a sound bank.
+     - high
+     - The decision LSB spans about 200 codes (test currents at the flip code plus and minus 100);
+       the 20-code value is printed as the local LSB.
+     - trim bench ``decision_lsb_mv`` and ``local_lsb_over_noise``
+   * - R16
+     - A residual counted in codes times an LSB cannot see a wide step at the calibrated code.
+     - medium
+     - The residual holds the calibrated code and finds the windowed test current that flips the
+       noiseless decision after a 0 and after a 1, and takes the worse.
+     - top bench ``residual_sigma`` and ``memory_sigma``
+   * - R17
+     - A recovery budget for each bit's node fails the low bits of a sound bank, while the memory it
+       stands for is small.
+     - medium
+     - The memory left by recovery is budgeted as the sum of 2^k exp(-T/tau_k) over the enabled bits.
+     - trim bench ``tau_bit0_ns`` to ``tau_bit7_ns`` and ``recovery_memory_over_noise``
+   * - R18
+     - With the first cut's bias the nominal LSB/sigma at tt was 0.139, which misses trim_range at tt
+       once the flip code moves by the bank's current alone, and the supply crossings moved it too.
+     - high
+     - The bias must hold LSB/sigma between 0.165 and 0.185 at every corner and crossing.
+     - ``trim_range`` and ``trim_lsb`` at tt; ``make crossings``, whose results the design notes record

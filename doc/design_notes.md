@@ -116,6 +116,70 @@ bits, a step of -2.6 LSB at the 127 to 128 carry at ss_cold and -3.3 LSB at ff_h
 `smallest_step_lsb`). The steps near the calibrated code are what matter, and the residual row judges
 them.
 
+### Cascode bias pulled down by the code changes
+
+The first vcasc of the static bank was the replica cascode itself, a diode fed 100 nA. Every bit that
+turns on charges its cascode gate from vcasc, and a trim search that changed many bits each cycle drew
+more than that on average. vcasc fell from 0.66 V to 0.34 V within a few cycles (a transient of
+`orcite_analog` at tt with the trim search's code pattern), and the bits then depended on the codes
+before them.
+
+Fix: vcasc comes from a PMOS follower that sinks ten times its replica's current, with a 2 pF gate
+capacitor. The replica sits on a supply fraction from two unbent rhigh resistors; the kit adds a
+fixed resistance for each bend, so a bent pair did not divide as its lengths said.
+
+### Bias kicked by the sources' channel charge
+
+A core node that resolves low pulls the enabled bits' source drains to VSS through their cascodes.
+With 0.15 x 16 um units each source gave up about 90 fC of channel charge per 128 units to vbias
+(scratch transient of one bit 7 source at tt), and vbias swung by 10 to 20 mV every cycle. The bank
+current at the next release depended on the last decisions by tens of percent.
+
+Fix: the channel charge grows with the square of the gate length, so the unit became 0.4 x 8 um
+(the same 3.2 um2 for matching), and four 40 x 40 um MIM capacitors hold vbias (14.6 pF in all with
+the bank's gates). The kick at full code is then about 2 mV, and the charge that the bias delivers
+while a kick lasts leaves no measurable trace in the next decision.
+
+### Decisions that depended on tests two cycles back
+
+The first trim search changed the code every cycle and set the prior bit with a code of +255 or
+-255. Its flip currents moved by about one unit when another test was placed between two tests,
+because each large code change moved the bias, which takes hundreds of nanoseconds to settle.
+
+Fix: the searches group their decisions by code, start each group's transient from the operating
+point at that code, and set the prior bit with a preset current drawn from the node that must lose.
+
+### Test current window shorter than the decision
+
+A windowed test current that stopped with the noise window (10 tau + 1 ns) ended while decisions near
+the flip were still open, and the bank alone then settled them, so the bit did not change
+monotonically with the current. The test current now flows until 1.5 ns before the next precharge.
+
+### Forcing source carries half of a node current
+
+The balanced point forces the difference of the core nodes with a floating source. A current drawn
+from one node moves that source's current by about half of it, so the bank's step currents read at
+the source gave half the unit current. The balanced-point deck now draws a 100 nA test current from
+each node in turn and uses the measured share to convert step currents and test currents alike.
+
+### Bit weights in the decision
+
+The decision weight of each bit was measured as the flip test current at codes 1, 2, 4 to 128 (scratch
+runs of the trim bench's flip-current search at tt without mismatch). Three effects showed:
+
+- Minimum gate drivers left bit 7 worth 148 units and bit 6 worth 68 in the decision. The falling
+  core node pulls every enabled cascode gate down through its overlap, and a minimum driver restores
+  a wide gate slowly. The drivers now grow with the cascode fingers at the core node.
+- Cascodes of different gate lengths put the low bits' source drains up to 0.2 V higher (the kit's
+  long devices have the lower threshold) and the 4 um sources' DIBL then gave those bits up to 11%
+  more current per unit. Every cascode is now made of one finger type at one length.
+- At release the falling core node lowers each cascode's threshold by DIBL, and its source follows,
+  which takes a fixed charge from every cascode finger. With 0.13 um fingers this made bit 0 worth
+  0.4 of a unit. With 0.5 um fingers the low bits stay within 15% of a unit, but bit 7 ends about
+  6 LSB weaker than bits 0 to 6 together (`carry_step_lsb`, trim bench at tt). The flip code of a
+  sample reaches the major carry only for offsets near three sigma, so the step is recorded here and
+  the residual row judges its effect.
+
 ## Benchmark figures
 
 The figures below come from the sign-off run described in the README (schematic netlists, 8 runs side
