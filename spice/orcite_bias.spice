@@ -31,12 +31,12 @@ XMB drain top_b VDD VDD sg13_lv_pmos w=0.3u l=4u ng=2 as=0.102p ad=0.057p ps=1.9
 * Forty fingers of the bank's 0.4 x 8 um source under a cascode of five
 * 0.15 x 0.5 um fingers from vcasc, the density of bits 4 to 7, so its drain
 * sits at the bank's source level and it copies the bank's output conductance.
-* Its drain is held a gate drop above vbias by XMF, which carries the six
+* Its drain is held a gate drop above vbias by XMF, which carries the seven
 * units of XMS, so every corner keeps the cascode out of triode.
 XMD refs vbias VSS VSS sg13_lv_nmos w=16u l=8u ng=40 as=3.16p ad=3.04p ps=32.6u pd=31.2u
 XMC drain vcasc refs VSS sg13_lv_nmos w=0.75u l=0.5u ng=5 as=0.165p ad=0.165p ps=3.1u pd=3.1u
 XMF drain drain vbias VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMS vbias vbias VSS VSS sg13_lv_nmos w=2.4u l=8u ng=6 as=0.576p ad=0.456p ps=6.08u pd=4.68u
+XMS vbias vbias VSS VSS sg13_lv_nmos w=2.8u l=8u ng=7 as=0.592p ad=0.592p ps=6.16u pd=6.16u
 
 * vbias hold capacitor
 * A core node that resolves low pulls the enabled sources' drains down, and they
@@ -99,13 +99,13 @@ XHBN help_bottom_b help_bottom_b VSS VSS sg13_lv_nmos w=9.6u l=2u ng=64 as=1.869
 XHBC help_bottom_b rst_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * vbias follower
-* XBG is seventeen XMF fingers on the same gate and source, and XBT is 108
-* units beside the six of XMS, so XMF keeps its six units and the reference
-* its density. The follower lends the loop the strength of the follower's
+* XBG is seventeen XMF fingers on the same gate and source, and XBT is 126
+* units beside the seven of XMS, so XMF keeps its seven units and the
+* reference its density. The follower lends the loop the strength of the follower's
 * current without moving the balance.
 XBU follow rst_n VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 XBG follow drain vbias VSS sg13_lv_nmos w=2.55u l=2u ng=17 as=0.507p ad=0.507p ps=9.46u pd=9.46u
-XBT vbias vbias sink_tail VSS sg13_lv_nmos w=43.2u l=8u ng=108 as=8.328p ad=8.208p ps=85.64u pd=84.24u
+XBT vbias vbias sink_tail VSS sg13_lv_nmos w=50.4u l=8u ng=126 as=9.696p ad=9.576p ps=99.68u pd=98.28u
 XBTS sink_tail rst VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 
 * vcasc follower, eight times XMPO and XMFO
