@@ -180,6 +180,122 @@ runs of the trim bench's flip-current search at tt without mismatch). Three effe
   sample reaches the major carry only for offsets near three sigma, so the step is recorded here and
   the residual row judges its effect.
 
+### Resistor stacks that cannot follow the pair at ff_hot
+
+The static bank needs a unit current of 6.1 nA at ss_cold and 37.7 nA at ff_hot for a nominal LSB of
+0.175 sigma_n, and 22 to 23 nA at tt and at both supply crossings. Currents of the form
+(VDD - Vsg - Vgs) / R, alone or in pairs, and with the diodes sized anywhere from 0.15 x 1 to 4 x 4 um,
+never came closer than about 4.5% to that target: once tt, ss at 1.32 V and ff at 1.0 V sat on it, ff_hot
+was 9% above them (scratch DC of several hundred such branches at the five PVT points, fitted two at a
+time). A diode stack rises faster with the supply when hot than the pair's conductance does.
+
+Fix: one branch takes its current from a long triode NMOS with its gate at VDD, whose conductance
+falls with the mobility when hot. Mixed with a poly-resistor branch it follows the target within 2.8%
+at all seven PVT points, and the resistor branch then carries only a fifth of the current.
+
+### Triode branch that leaned on gate current
+
+The first triode branch used 0.15 x 320 um fingers and fitted within 1.3%. At ff_hot its NMOS diode
+carried 3.8 times the current of its PMOS diode (scratch operating point of `orcite_bias`): the
+triode's gate current, which the kit models, set the shape at the hot corners. The fit would have
+rested on an oxide-tunnelling model.
+
+Fix: the triode device is 40 um long, where the two diode currents agree within 4% at ff_hot and the
+fit stays within 2.8%.
+
+### Branch mirrors that settle in microseconds
+
+With 0.15 x 32 um diode fingers at a few hundred nA, each branch's mirror gate node had a time constant
+near 1 us, so vbias could not settle before release whatever the reference did.
+
+Fix: the branch diodes are 8 um and 4 um long, and while `rst_n` is low a helper copy of each branch at
+eight times its current, with the same finger geometry and its own lower half, shares the mirror gate.
+The helper's lower half sits behind a switch, because left on the node it kept pulling top_a down
+after release (top_a fell from 0.44 V to 0.07 V in a scratch transient at tt).
+
+### Reset follower that overshot vbias
+
+A plain source follower from the reference's drain charged vbias to 0.46 to 0.62 V before the
+reference's cascode had a gate voltage, and the sink then needed microseconds to bring it down.
+
+Fix: every boost path is a copy of a normal one at the same density. The follower XBG is seventeen
+fingers of the level shift XMF on the same gate and source, and its sink XBT is 126 reference units
+beside the seven of XMS, so XMF keeps its own current and the reference its density. vbias in reset
+then lies within 0.7% of its final value at every corner (scratch operating points of `orcite_bias`
+with `rst_n` low and high).
+
+### Boost devices that leaked at ff_hot
+
+After release the vcasc boost devices still held their gates at a rail, and at ff_hot their
+subthreshold current pulled vcasc from 0.419 V to 0.359 V. Each of them now has a series switch at its
+rail side.
+
+## Trim bias figures
+
+The figures below come from the schematic of `orcite_bias` after the static bank of the second
+revision (unit 0.4 x 8 um, cascodes of 0.15 x 0.5 um fingers). The trim bench figures were made with
+`signoff sim signoff/orcite.toml trim --corner CORNER --samples 0`, with `--at vdd=1.32` on ss_cold and
+`--at vdd=1.0` on ff_hot for the supply crossings, and with `signoff sim benches/crossings.toml trim
+--corner ss_cold_bcs` (or `ff_hot_wcs`) for the passives' crossings. The decision LSB is below the
+nominal one at every point, so `lsb_over_noise` is the nominal LSB.
+
+| Point | sigma_n (mV) | LSB / sigma_n | decision / nominal | current check | memory at 127, 128 (sigma_n) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 0.943 | 0.179 | 0.86 | 0.92 | 0.11, 0.12 | 112 |
+| ss_cold | 0.865 | 0.168 | 0.85 | 0.96 | 0.008, 0.039 | 119 |
+| ff_hot | 1.087 | 0.179 | 0.91 | 0.94 | 0.24, 0.43 | 114 |
+| ss, -40 C, 1.32 V | 0.825 | 0.169 | 0.85 | 0.90 | 0.073, 0.099 | 92 |
+| ff, 105 C, 1.0 V | 1.123 | 0.170 | 0.86 | 0.90 | 0.26, 0.29 | 89 |
+| ss_cold, passives bcs | 0.865 | 0.174 | 0.86 | 0.97 | 0.025, 0.059 | 99 |
+| ff_hot, passives wcs | 1.087 | 0.174 | 0.86 | 0.89 | 0.21, 0.34 | 99 |
+
+The poly resistor carries a fifth of the unit current, so its corner spread moves the LSB by 3.5% at
+ss_cold and by -2.9% at ff_hot. Three mismatch samples at ss_cold (`--samples 3 -j 2`, 475 CPU-s) gave
+LSB / sigma_n of 0.166 to 0.181. A scratch DC of `orcite_bias` alone over 20 mismatch seeds gave a unit
+current sigma of 1.3% at tt, 2.3% at ss_cold and 1.1% at ff_hot.
+
+The memory across the major carry misses the project's memory row (0.2 sigma_n) at ff_hot, at ff with
+1.0 V and at ff_hot with wcs passives. It is not the bias's own: `orcite_bias` of the second revision's first cut, with its reference halved to give
+the needed unit current, gave 0.21 and 0.40 in the same run at ff_hot.
+
+The bank's source drains at full code A, with the core nodes held equal (scratch operating point,
+core node 0.02 V below the balanced level), sit at:
+
+| Point | vcasc (V) | s0 | s1 | s2 | s3 to s7 | worst source margin | worst cascode margin |
+|---|---|---|---|---|---|---|---|
+| tt | 0.523 | 0.270 | 0.249 | 0.225 | 0.198 | +79 mV | +66 mV (bit 0) |
+| ss_cold | 0.548 | 0.194 | 0.179 | 0.163 | 0.146 | +60 mV | +142 mV |
+| ff_hot | 0.415 | 0.298 | 0.271 | 0.240 | 0.204 | +48 mV | +12 mV (bit 0) |
+| ss, -40 C, 1.32 V | 0.684 | 0.287 | 0.269 | 0.250 | 0.228 | +133 mV | +155 mV |
+| ff, 105 C, 1.0 V | 0.325 | 0.238 | 0.213 | 0.185 | 0.154 | +7 mV | -32 mV (bit 0), -10 mV (bit 1) |
+
+A margin is Vds less the kit's saturation voltage. At ff with 1.0 V the balanced level of 0.366 V
+leaves no window: the bit-0 cascode and the 3 to 7 sources together need about 26 mV more than there
+is, so bit 0's cascode runs slightly in triode there. Its current is set by its source, which is
+within 1% of its saturated current at that drain voltage.
+
+From a 100 ns supply ramp with `rst_n` released at 500 ns (scratch transient of `orcite_bias` with
+both banks at full code and the core nodes at their balanced level), vbias and vcasc reach 1% of their
+final values at:
+
+| Point | vbias (ns) | vbias at release | vcasc (ns) | vcasc at release |
+|---|---|---|---|---|
+| tt | 416 | +0.5% | 1107 | -13% |
+| ss_cold | 10970 | -38% | 2206 | -9% |
+| ff_hot | 400 | +0.6% | 1139 | +4.6% |
+| ss, -40 C, 1.32 V | 477 | -0.6% | 1220 | +9.7% |
+| ff, 105 C, 1.0 V | 525 | +1.4% | 1282 | +2.7% |
+
+With the release moved to 3 us, vbias at ss_cold is within 1% from 1320 ns on. vcasc in reset sits
+-1.3% (ss_cold) to +3.7% (ff at 1.0 V) from its final value, so it moves at release. A 100 nA step into
+the reference's drain settles without overshoot in normal operation (2.5 to 3.6 us to 2%) and with at
+most 6.4% overshoot while `rst_n` is low (131 to 205 ns). A current step on vcasc shows the follower
+at most 43% overshoot in normal operation and one ring of up to 190% of the final step while the
+boost is on, settling within 0.6 to 1.8 us at every corner.
+
+The bias draws 4.8 uW at tt, 1.3 uW at ss_cold and 11 uW at ff_hot (scratch operating point), and
+25 uW at tt while `rst_n` is low.
+
 ## Benchmark figures
 
 The figures below come from the sign-off run described in the README (schematic netlists, 8 runs side
