@@ -1,5 +1,6 @@
 """Orcite top bench"""
 
+import math
 import sys
 from pathlib import Path
 
@@ -11,15 +12,45 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
 import orcite_bench  # noqa: E402
-from orcite_bench import PERIOD, ROOT, say, trim_ports  # noqa: E402
+from orcite_bench import NOISE_BAND, PERIOD, ROOT, FlipRequest, dc_equivalent, say, trim_ports  # noqa: E402
+from trim import PRESET_UNITS  # noqa: E402
 
-RESET_NS = 500
 RAMP_NS = 100
-NOISE_STEP = 20e-12
-NOISE_WINDOW_LEAST = 1e-9
-NOISE_WINDOW_MOST = 8e-9
-MAX_CYCLES = 170 + 100 + 34 + 4
+# The datasheet's minimum time with rst_n low after VDD has reached its final value
+RESET_LOW_NS = 400
+RELEASE_NS = RAMP_NS + RESET_LOW_NS
+# The clock starts this many cycles before the release, so the reset time costs no cycles
+CLOCK_LEAD_CYCLES = 2
+CAL_LIMIT = 170
+BIT_COUNT = 100
+MAX_CYCLES = CAL_LIMIT + BIT_COUNT + 2
 SLOW_NS = 4.0
+SETTLE_FRACTION = 0.01
+
+# Noise samples at most 50 ps apart and at least two per time constant of the balanced point
+NOISE_STEP_MOST = 50e-12
+NOISE_STEPS_PER_TAU = 2
+# Bench coupling of the noise charge, a ten-thousandth of a core node
+NOISE_COUPLING = 1e-18
+NOISE_TABLE = "noise.txt"
+# Breakpoints every two time constants of the balanced point, from the falling clock edge
+# to ten time constants after the release, which follows the edge by at most 0.5 ns (ss_cold)
+GRID_TAUS = 2
+GRID_LENGTH_TAUS = 10
+GRID_LEAD = 0.6e-9
+
+# The largest time step, apart from the print step: the solver takes its own fine steps
+# through every clock edge and release, and the rest of a cycle is quiet
+MAX_STEP = 5e-9
+PRINT_STEP = 100e-12
+# Newton and truncation tolerance of the transient, looser than the configuration's 1e-4
+RELATIVE_TOLERANCE = 1e-3
+
+# Residual search around zero test current, in bank units. A bracket of up to 4.5 units is
+# interpolated from the resolve times to within a few thousandths of sigma_n, so one run
+# of four decisions usually settles both flips.
+RESIDUAL_SPREAD_UNITS = 2
+RESIDUAL_FINE_UNITS = 4.5
 
 
 def read_log(path):
@@ -38,8 +69,11 @@ def read_log(path):
         if len(words) != len(names):
             raise RuntimeError(f"{path.name}: garbled line '{line}'")
         row = dict(zip(names, words))
-        for name in names[:-1]:
-            row[name] = float(row[name]) if name == "time_ps" else int(row[name])
+        try:
+            for name in names[:-1]:
+                row[name] = float(row[name]) if name == "time_ps" else int(row[name])
+        except ValueError:
+            raise RuntimeError(f"{path.name}: garbled line '{line}'") from None
         rows.append(row)
     if not rows:
         raise RuntimeError(f"{path.name} holds no cycle")
@@ -54,28 +88,123 @@ def imbalance_from_fraction(fraction, count):
     return abs(stats.NormalDist().inv_cdf(min(max(fraction, limit), 1 - limit)))
 
 
-def noise_sources(run, balance):
-    """Seeded noise currents at both core nodes, as linear ramps between 20 ps samples, one window after each release."""
-    first = RESET_NS * 1e-9 // PERIOD
-    # Cover at least ten time constants after each release, which sits near the falling clock edge
-    length = noise_window(balance)
-    windows = [((cycle + 0.5) * PERIOD, (cycle + 0.5) * PERIOD + length)
-               for cycle in range(int(first), int(first) + MAX_CYCLES + 2)]
-    waves = orcite_bench.noise_ramps(run.noise_seed, balance["current_psd"], NOISE_STEP, windows)
-    lines = []
-    for name, wave in zip(("a", "b"), waves):
-        # Carry the current in nA on a voltage node, so the staircase keeps its breakpoints
-        scaled = [(t, value * 1e9) for t, value in wave]
-        lines.append(measure.pwl_source_text(f"NOISE{name.upper()}", f"noise_{name}", "0", scaled).replace("INOISE", "VNOISE", 1))
-        lines.append(f"BNOISE{name.upper()} out_{name} 0 I = v(noise_on) / {run.vdd:.6g} * v(noise_{name}) * 1e-9")
-    return "\n".join(lines)
+# Injected noise
+
+def noise_step(tau):
+    """Spacing of the noise samples in s for a balanced-point time constant tau in s."""
+    if not tau > 0:
+        raise ValueError(f"time constant {tau} s is not positive")
+    return min(NOISE_STEP_MOST, tau / NOISE_STEPS_PER_TAU)
 
 
-def noise_window(balance):
-    return min(NOISE_WINDOW_MOST, max(NOISE_WINDOW_LEAST, 10 * balance["tau"] + 1e-9))
+def injected_gain(frequency, magnitude, step):
+    """Share of the balanced point's noise variance that the injected noise passes.
+
+    The noise current ramps linearly between independent samples step apart
+    (spectrum sinc(f step)^4), and the solver sees it through its charge at
+    the samples and half way between them, as a current held over each half
+    step (a further sinc(f step / 2)^4). Returns the integral of |H|^2 times
+    both over the noise band, divided by that of |H|^2, so the current PSD can
+    be raised to give sigma_n.
+    """
+    frequency = numpy.asarray(frequency, dtype=float)
+    magnitude = numpy.asarray(magnitude, dtype=float)
+    if not step > 0:
+        raise ValueError(f"noise step {step} s is not positive")
+    if frequency.ndim != 1 or frequency.shape != magnitude.shape or frequency.size < 2:
+        raise ValueError("the transfer needs matching frequency and magnitude vectors")
+    full = measure.integrate_psd(frequency, magnitude ** 2, *NOISE_BAND)
+    if not full > 0:
+        raise ValueError("the transfer integrates to zero over the noise band")
+    shape = numpy.sinc(frequency * step) ** 4 * numpy.sinc(frequency * step / 2) ** 4
+    return measure.integrate_psd(frequency, magnitude ** 2 * shape, *NOISE_BAND) / full
 
 
-def deck(run, balance):
+def read_transfer(run):
+    """Balanced-point transfer written by the balanced-point analysis of this run."""
+    table = numpy.loadtxt(run.folder / "transfer.txt")
+    if table.ndim != 2 or table.shape[1] < 2:
+        raise RuntimeError("transfer.txt holds no AC data")
+    return table[:, 0], numpy.abs(table[:, 1])
+
+
+def first_release_cycle():
+    return int(round(RELEASE_NS * 1e-9 / PERIOD))
+
+
+def ramp_charge(points):
+    """Charge of a current that ramps linearly between (time, current) points, at each point and half way between.
+
+    Intervals that carry no current get no middle point.
+    """
+    table = numpy.array(list(points), dtype=float)
+    if table.ndim != 2 or table.shape[1] != 2 or len(table) < 2:
+        raise ValueError("a ramp needs at least two (time, current) points")
+    if not numpy.all(numpy.isfinite(table)) or numpy.any(numpy.diff(table[:, 0]) <= 0):
+        raise ValueError("ramp points must be finite, with increasing times")
+    charge = 0.0
+    found = [(float(table[0, 0]), 0.0)]
+    for (start, first), (end, last) in zip(table[:-1], table[1:]):
+        width = end - start
+        if first or last:
+            found.append((float(start + width / 2), charge + width * (3 * first + last) / 8))
+        charge += width * (first + last) / 2
+        found.append((float(end), charge))
+    return found
+
+
+def noise_windows(length):
+    """(start, end) of the noise after each release of the run, from the falling clock edge."""
+    first = first_release_cycle()
+    return [((cycle + 0.5) * PERIOD, (cycle + 0.5) * PERIOD + length) for cycle in range(first, first + MAX_CYCLES)]
+
+
+def noise_sources(run, psd, step, windows):
+    """Seeded noise at both core nodes, as currents that ramp between samples step apart, within each window.
+
+    Each node gives up the noise as charge, through NOISE_COUPLING to a table
+    source whose voltage is minus the running charge over that capacitance. The
+    charge reaches the node exactly at every time point the solver takes, so
+    the samples need not be breakpoints: as independent current sources they
+    were, and the solver restarted at a tenth of the sample spacing after
+    each, about four time points per sample.
+    """
+    waves = [ramp_charge(wave) for wave in orcite_bench.noise_ramps(run.noise_seed, psd, step, windows)]
+    if [time for time, _ in waves[0]] != [time for time, _ in waves[1]]:
+        raise RuntimeError("the noise of the two nodes has different sample times")
+    with open(run.folder / NOISE_TABLE, "w") as handle:
+        for (time, charge_a), (_, charge_b) in zip(*waves):
+            handle.write(f"{time:.15g} {-charge_a / NOISE_COUPLING:.15g} {-charge_b / NOISE_COUPLING:.15g}\n")
+    return "\n".join([
+        "ANOISE %v([charge_a charge_b]) noise_table",
+        f'.model noise_table filesource (file="{NOISE_TABLE}" amploffset=[0 0] amplscale=[1 1] timeoffset=0 '
+        "timescale=1 timerelative=false amplstep=false)",
+        f"CNOISEA charge_a out_a {NOISE_COUPLING:g}",
+        f"CNOISEB charge_b out_b {NOISE_COUPLING:g}",
+    ])
+
+
+def step_grid(windows, spacing):
+    """Breakpoints every spacing through each window, from a source on a node of its own.
+
+    A gear step longer than about 1.5 time constants of the pair damps its
+    growing mode. While the difference of the core nodes is a few millivolts,
+    below the truncation-error tolerance, nothing else stops such a step, and
+    a decision can then sit at the balanced point for nanoseconds. After each
+    breakpoint the solver restarts at a tenth of the spacing and at most
+    doubles its step, so no step through a window exceeds 0.4 spacings.
+    """
+    if not spacing > 0:
+        raise ValueError(f"grid spacing {spacing} s is not positive")
+    points = [(0.0, 0.0)]
+    for start, end in windows:
+        count = int((end - start) / spacing + 1e-9)
+        # Alternate the level so that every corner is a breakpoint
+        points += [(start + k * spacing, 1e-3 * ((len(points) + k) % 2)) for k in range(count + 1)]
+    return measure.pwl_source_text("GRID", "step_grid", "0", points).replace("IGRID", "VGRID", 1)
+
+
+def deck(run, stimulus):
     harness = ROOT / "build" / "rtl" / "orcite_top_harness.vvp"
     if not harness.is_file():
         raise RuntimeError(f"{harness} is missing: run make first")
@@ -85,12 +214,13 @@ def deck(run, balance):
     vdd = run.vdd
     digital = " ".join(f"t{bank}{k}_d" for bank in "ab" for k in reversed(range(8)))
     analog = " ".join(f"t{bank}{k}_o" for bank in "ab" for k in reversed(range(8)))
-    stop = (RESET_NS * 1e-9 // PERIOD + MAX_CYCLES + 2) * PERIOD
+    stop = (first_release_cycle() + MAX_CYCLES) * PERIOD
+    clock_start = (first_release_cycle() - CLOCK_LEAD_CYCLES) * PERIOD
     return "\n".join([
         f"VSUP vdd 0 PWL(0 0 {RAMP_NS}n {{vdd}})",
-        f"VCLK clk_s 0 PULSE(0 {{vdd}} 0 100p 100p {PERIOD / 2 - 100e-12:.6g} {PERIOD:.6g})",
+        f"VCLK clk_s 0 PULSE(0 {{vdd}} {clock_start:.6g} 100p 100p {PERIOD / 2 - 100e-12:.6g} {PERIOD:.6g})",
         "RCLK clk_s clk 1k",
-        f"VRST rst_s 0 PWL(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {{vdd}})",
+        f"VRST rst_s 0 PWL(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 0.1}n {{vdd}})",
         "RRST rst_s rst_n 1k",
         f"X1 vdd 0 clk rst_n {trim_ports()} bit out_a out_b orcite_analog_probe",
         "CBIT bit 0 2f",
@@ -100,21 +230,136 @@ def deck(run, balance):
         f".model to_digital adc_bridge in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay=10p fall_delay=10p",
         f".model to_analog dac_bridge out_low=0 out_high={vdd:.6g} out_undef={vdd / 2:.6g} t_rise=50p t_fall=50p",
         "ADIGITAL [clk rst_n bit] [clk_d rst_d bit_d] to_digital",
-        f"ACAL [clk_d rst_d bit_d] [{digital} noise_d finished_d] harness",
-        f"AANALOG [{digital} noise_d finished_d] [{analog} noise_on finished] to_analog",
+        f"ACAL [clk_d rst_d bit_d] [{digital} finished_d] harness",
+        f"AANALOG [{digital} finished_d] [{analog} finished] to_analog",
         *[f"RT{bank}{k} t{bank}{k}_o t{bank}{k} 2k" for bank in "ab" for k in range(8)],
 
-        # Injected noise
-        noise_sources(run, balance),
+        # Injected noise and the step grid
+        stimulus,
 
+        # d_cosim makes ngspice hold trtol at 1, and with the step grid that keeps every decision
+        # accurate at a reltol of 1e-3; at 2e-3 bits change. KLU factors the matrix of the slow
+        # corners about four times faster than the default solver.
+        f".option reltol={RELATIVE_TOLERANCE:g} klu",
         ".control",
         "set num_threads=1",
-        "save v(out_a) v(out_b) v(x1.foot) v(x1.vbias) i(VSUP) v(noise_on) v(finished)",
+        "save v(out_a) v(out_b) v(x1.foot) v(x1.vbias) v(x1.vcasc) i(VSUP) v(finished)",
         f"stop when v(finished) > {vdd / 2:.6g}",
-        f"tran 100p {stop:.6g}",
+        f"tran {PRINT_STEP:.6g} {stop:.6g} 0 {MAX_STEP:.6g}",
         "write top.raw",
         ".endc",
     ])
+
+
+# Calibration and bits
+
+def pair_releases(releases, rows):
+    """(release, log row) for each release, paired with the falling clock edge logged before it."""
+    edges = numpy.array([row["time_ps"] * 1e-12 for row in rows])
+    cycles = []
+    for release in releases:
+        index = int(numpy.searchsorted(edges, release)) - 1
+        if index < 0 or release - edges[index] > PERIOD / 2:
+            raise RuntimeError(f"release at {release * 1e9:.3f} ns has no falling edge before it")
+        cycles.append((release, rows[index]))
+    return cycles
+
+
+def calibration(rows):
+    """(cal_cycles, done, final code) from the log rows of the calibration and bits phases.
+
+    cal_cycles is the last cycle in which the code changed, or, if calibration
+    never finished, at least the number of calibrating cycles.
+    """
+    calibrating = [row for row in rows if row["phase"] == "CAL"]
+    held = [row for row in rows if row["phase"] == "BITS"]
+    if not held:
+        raise RuntimeError("the run never reached the bits phase")
+    done = held[0]["cal_done"] == 1
+    ordered = calibrating + held
+    codes = [row["code"] for row in ordered]
+    changes = [k for k in range(1, len(codes)) if codes[k] != codes[k - 1]]
+    last_change = ordered[changes[-1]]["cycle"] if changes else 0
+    return (last_change if done else max(len(calibrating), last_change)), done, held[-1]["code"]
+
+
+def calibrated_bits(rows, count=BIT_COUNT):
+    """rnd of the bits phase, each read from the next cycle's row, where the register holds it."""
+    by_cycle = {row["cycle"]: row for row in rows}
+    held = [row["cycle"] for row in rows if row["phase"] == "BITS"]
+    bits = [by_cycle[cycle + 1]["rnd"] for cycle in held if cycle + 1 in by_cycle]
+    if len(bits) < count:
+        raise RuntimeError(f"only {len(bits)} calibrated bits reached rnd")
+    return bits[:count]
+
+
+def settle_time(time_axis, values, until, fraction=SETTLE_FRACTION):
+    """Time after which values stay within fraction of their value at until, in s.
+
+    The last sample outside the band is joined to the next one by a straight
+    line, and the crossing of the band edge is returned.
+    """
+    time_axis = numpy.asarray(time_axis, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if time_axis.ndim != 1 or time_axis.shape != values.shape or time_axis.size < 2:
+        raise ValueError("time and values must be matching vectors of at least two samples")
+    if not numpy.all(numpy.isfinite(values)) or numpy.any(numpy.diff(time_axis) < 0):
+        raise ValueError("values that are not finite or a time axis that runs backwards")
+    if not time_axis[0] <= until <= time_axis[-1]:
+        raise ValueError(f"time {until} s lies outside the data")
+    target = float(numpy.interp(until, time_axis, values))
+    if not target > 0:
+        raise ValueError(f"value {target} at {until} s is not positive")
+    band = fraction * target
+    before = time_axis <= until
+    outside = numpy.nonzero(numpy.abs(values[before] - target) > band)[0]
+    if not len(outside):
+        return float(time_axis[0])
+    k = int(outside[-1])
+    if k + 1 >= len(time_axis):
+        return float(time_axis[k])
+    edge = target + math.copysign(band, values[k] - target)
+    share = (edge - values[k]) / (values[k + 1] - values[k])
+    return float(time_axis[k] + share * (time_axis[k + 1] - time_axis[k]))
+
+
+def supply_power(time_axis, current, vdd, start, end):
+    """Mean power in W drawn from the supply between start and end; ngspice's source current is negative when it delivers."""
+    time_axis = numpy.asarray(time_axis, dtype=float)
+    current = numpy.asarray(current, dtype=float)
+    if not end > start:
+        raise ValueError(f"window {start} to {end} s is empty")
+    window = (time_axis >= start) & (time_axis <= end)
+    if numpy.count_nonzero(window) < 2:
+        raise ValueError("fewer than two samples in the power window")
+    return float(-numpy.trapezoid(current[window], time_axis[window]) / (time_axis[window][-1] - time_axis[window][0]) * vdd)
+
+
+# Residual
+
+def residual(balance, currents):
+    """(residual, memory) in noise sigmas from the flip test currents after a 0 and after a 1.
+
+    The residual is the larger DC equivalent of the two, and the memory the
+    DC equivalent after a 1 less the one after a 0.
+    """
+    if set(currents) != {0, 1}:
+        raise ValueError(f"flip currents for prior bits {sorted(currents)}, not 0 and 1")
+    sigma = balance["sigma_n"]
+    if not sigma > 0:
+        raise ValueError(f"sigma_n {sigma} is not positive")
+    after = {prior: dc_equivalent(balance, current) for prior, current in currents.items()}
+    return max(abs(after[0]), abs(after[1])) / sigma, (after[1] - after[0]) / sigma
+
+
+def residual_currents(run, balance, code):
+    """Flip test currents in A at a held code, after a 0 and after a 1, from noiseless runs."""
+    unit = balance["unit_current"]
+    requests = [FlipRequest(0, code), FlipRequest(1, code)]
+    spreads = [[-RESIDUAL_SPREAD_UNITS * unit, RESIDUAL_SPREAD_UNITS * unit]] * 2
+    found = orcite_bench.flip_currents(run, requests, [0.0, 0.0], spreads, balance["tau"] * 1e9, "residual",
+                                       RESIDUAL_FINE_UNITS * unit, PRESET_UNITS * unit)
+    return {request.prior: current for request, current in zip(requests, found)}
 
 
 def main():
@@ -123,114 +368,90 @@ def main():
     # Size the noise at the balanced point
     say("top: balanced point")
     balance = orcite_bench.balanced_point(run)
+    step = noise_step(balance["tau"])
+    gain = injected_gain(*read_transfer(run), step)
+    length = orcite_bench.noise_window(balance)
     print(f"sigma_n_mv = {balance['sigma_n'] * 1e3:.6g}")
     print(f"lsb_over_noise = {balance['lsb_over_noise']:.6g}")
     print(f"tau_bp_ns = {balance['tau'] * 1e9:.6g}")
-    print(f"noise_window_ns = {noise_window(balance) * 1e9:.6g}")
+    print(f"noise_window_ns = {length * 1e9:.6g}")
+    print(f"noise_step_ps = {step * 1e12:.6g}")
+    print(f"noise_gain = {gain:.6g}")
 
-    # Run calibration, bits and the closing sweep
+    # Run calibration and the calibrated bits
     say("top: transient with the calibration logic")
-    run.simulate("top", deck(run, balance))
+    windows = noise_windows(length)
+    noise = noise_sources(run, balance["current_psd"] / gain, step, windows)
+    grid_windows = [(start, start + GRID_LEAD + GRID_LENGTH_TAUS * balance["tau"]) for start, _ in windows]
+    run.simulate("top", deck(run, noise + "\n" + step_grid(grid_windows, GRID_TAUS * balance["tau"])))
     data = measure.read_raw(run.folder / "top.raw")
     rows = read_log(run.folder / "harness.log")
     time_axis = data["time"]
     releases = orcite_bench.rising_edges(time_axis, data["v(x1.foot)"], run.vdd / 2)
-    releases = [t for t in releases if t > RESET_NS * 1e-9]
-
-    # Pair each release with the falling edge before it
-    edges = numpy.array([row["time_ps"] * 1e-12 for row in rows])
-    cycles = []
-    for release in releases:
-        index = int(numpy.searchsorted(edges, release)) - 1
-        if index < 0 or release - edges[index] > PERIOD / 2:
-            raise RuntimeError(f"release at {release * 1e9:.3f} ns has no falling edge before it")
-        cycles.append((release, rows[index]))
-    times, bits = measure.resolve_times(time_axis, data["v(out_a)"], data["v(out_b)"], [t for t, _ in cycles], run.vdd)
+    releases = [t for t in releases if t > RELEASE_NS * 1e-9]
+    cycles = [(release, row) for release, row in pair_releases(releases, rows) if row["phase"] in ("CAL", "BITS")]
 
     # Calibration
-    calibrating = [row for _, row in cycles if row["phase"] == "CAL"]
-    held = [row for _, row in cycles if row["phase"] == "BITS"]
-    if not held:
-        raise RuntimeError("the run never reached the bits phase")
-    done = held[0]["cal_done"] == 1
-    codes = [row["code"] for row in calibrating + held]
-    changes = [k for k in range(1, len(codes)) if codes[k] != codes[k - 1]]
-    last_change = (calibrating + held)[changes[-1]]["cycle"] if changes else 0
-    cal_cycles = last_change if done else max(len(calibrating), last_change)
-    final_code = held[-1]["code"]
-    say(f"top: cal_done {int(done)}, code {final_code}, last change at cycle {last_change}")
+    cal_cycles, done, final_code = calibration([row for _, row in cycles])
+    say(f"top: cal_done {int(done)}, code {final_code}, calibrated in {cal_cycles} cycles")
 
     # Bits after calibration, from rnd one cycle later
-    by_cycle = {row["cycle"]: row for row in rows}
-    held_index = [k for k, (_, row) in enumerate(cycles) if row["phase"] == "BITS"]
-    random_bits = [by_cycle[cycles[k][1]["cycle"] + 1]["rnd"] for k in held_index if cycles[k][1]["cycle"] + 1 in by_cycle]
-    if len(random_bits) < 100:
-        raise RuntimeError(f"only {len(random_bits)} calibrated bits reached rnd")
-    random_bits = random_bits[:100]
-    analog_bits = [int(bits[k]) for k in held_index[:100]]
-    mismatched = sum(a != b for a, b in zip(random_bits, analog_bits))
+    random_bits = calibrated_bits(rows)
+    held_index = [k for k, (_, row) in enumerate(cycles) if row["phase"] == "BITS"][:BIT_COUNT]
+    if len(held_index) < BIT_COUNT:
+        raise RuntimeError(f"only {len(held_index)} calibrated releases in the data")
+    times, analog_bits = measure.resolve_times(time_axis, data["v(out_a)"], data["v(out_b)"],
+                                               [cycles[k][0] for k in held_index], run.vdd)
+    mismatched = sum(int(a) != int(b) for a, b in zip(random_bits, analog_bits))
     try:
         statistics = measure.bit_statistics(random_bits)
     except ValueError as error:
         # A stuck or one-change sequence has no correlation: print the ones fraction alone
         say(f"top: bit statistics: {error}")
         statistics = {"ones_fraction": sum(random_bits) / len(random_bits)}
-    held_times = [float(times[k]) for k in held_index[:100]]
-
-    # Flip codes from the closing sweep, after a 1 going up and after a 0 going down
-    sweep = [(row["code"], int(bits[k]), float(times[k])) for k, (_, row) in enumerate(cycles) if row["phase"] == "SWEEP"]
-    middle = len(sweep) // 2
-    flips = {}
-    for prior, part in ((1, sweep[1:middle]), (0, sweep[middle + 1:])):
-        chosen = sorted(part)
-        try:
-            low, high = measure.flip_code([c for c, _, _ in chosen], [b for _, b, _ in chosen])
-        except ValueError as error:
-            say(f"top: no flip in the sweep after a {prior}: {error}")
-            flips[prior] = None
-            continue
-        resolve = {c: t for c, _, t in chosen}
-        flip = (low + high) / 2
-        for _ in range(4):
-            tau = measure.fit_tau([c for c, _, _ in chosen], [t for _, _, t in chosen], flip)
-            flip = measure.interpolated_flip(low, resolve[low], high, resolve[high], tau)
-        flips[prior] = flip
-    if None in flips.values():
-        # The flip lies outside the sweep, so the miss is at least the sweep's half width
-        residual = 8 * balance["lsb_over_noise"]
-    else:
-        residual = max(abs(final_code - flip) for flip in flips.values()) * balance["lsb_over_noise"]
+    held_times = [float(time) for time in times]
 
     # Power over the calibrated bits
     start, end = cycles[held_index[0]][0], cycles[held_index[-1]][0]
-    window = (time_axis >= start) & (time_axis <= end)
-    current = -numpy.trapezoid(data["i(vsup)"][window], time_axis[window]) / (end - start)
-    power_uw = current * run.vdd * 1e6
+    power_uw = supply_power(time_axis, data["i(vsup)"], run.vdd, start, end) * 1e6
 
-    # Bias settling from the supply ramp
-    vbias = data["v(x1.vbias)"]
-    target = numpy.interp(start, time_axis, vbias)
-    outside = numpy.nonzero(numpy.abs(vbias[time_axis <= start] - target) > 0.01 * target)[0]
-    settle_ns = time_axis[outside[-1]] * 1e9 if len(outside) else 0.0
+    # Bias settling from the supply ramp to the first calibrated bit
+    vbias_settle = settle_time(time_axis, data["v(x1.vbias)"], start)
+    vcasc_settle = settle_time(time_axis, data["v(x1.vcasc)"], start)
+
+    # Count the time points of each cycle after reset release
+    release_count = len(cycles)
+    inside = (time_axis >= cycles[0][0]) & (time_axis < cycles[0][0] + release_count * PERIOD)
+    points_per_cycle = numpy.count_nonzero(inside) / release_count
+    transient_cpu = run.cpu_seconds
 
     print(f"ones_fraction = {statistics['ones_fraction']:.6g}")
     print(f"resolve_ns = {max(held_times):.6g}")
     print(f"slow_bits = {sum(t > SLOW_NS for t in held_times)}")
     print(f"cal_cycles = {cal_cycles}")
     print(f"cal_done = {int(done)}")
-    print(f"cal_fail = {held[0]['cal_fail']}")
+    print(f"cal_fail = {cycles[held_index[0]][1]['cal_fail']}")
     print(f"final_code = {final_code}")
-    for prior in (1, 0):
-        if flips[prior] is not None:
-            print(f"flip_after_{'one' if prior else 'zero'} = {flips[prior]:.6g}")
-    print(f"residual_sigma = {residual:.6g}")
     print(f"imbalance_sigma = {imbalance_from_fraction(statistics['ones_fraction'], len(random_bits)):.6g}")
     print(f"power_uw = {power_uw:.6g}")
     for name in ("lag1_correlation", "conditional_entropy", "repeat_probability"):
         if name in statistics:
             print(f"{name} = {statistics[name]:.6g}")
     print(f"bit_mismatches = {mismatched}")
-    print(f"vbias_settle_ns = {settle_ns:.6g}")
+    print(f"reset_release_ns = {RELEASE_NS:.6g}")
+    print(f"vbias_settle_ns = {vbias_settle * 1e9:.6g}")
+    print(f"vcasc_settle_ns = {vcasc_settle * 1e9:.6g}")
+    print(f"points_per_cycle = {points_per_cycle:.6g}")
+    print(f"transient_cpu_s = {transient_cpu:.4g}")
+
+    # Flip test currents at the held code, without noise
+    say(f"top: residual at code {final_code}")
+    currents = residual_currents(run, balance, final_code)
+    residual_sigma, memory_sigma = residual(balance, currents)
+    print(f"flip_current_after_zero_na = {currents[0] * 1e9:.6g}")
+    print(f"flip_current_after_one_na = {currents[1] * 1e9:.6g}")
+    print(f"residual_sigma = {residual_sigma:.6g}")
+    print(f"memory_sigma = {memory_sigma:.6g}")
     print(f"top_cpu_s = {run.cpu_seconds:.4g}")
     return 0
 

@@ -35,19 +35,21 @@ result="$(awk '
   NR == 1 { next }
   $5 == 1 && done == 0 { done = $1 }
   $6 == 1 { failed = 1 }
-  $9 == "BITS" && code == "" { code = $4 }
-  $9 == "SWEEP" { sweep++ }
+  $7 == "BITS" && code == "" { code = $4 }
+  $7 == "BITS" { bits++ }
+  $7 == "DONE" { finish++ }
   END {
     if (code == "") code = "none"
-    printf "%d %d %s %d\n", done, failed, code, sweep
+    printf "%d %d %s %d %d\n", done, failed, code, bits, finish
   }' "$log_file")"
-read -r done_cycle failed code sweep <<< "$result"
-echo "cosim smoke: cal_done at cycle $done_cycle, cal_fail $failed, code $code, $sweep sweep cycles"
+read -r done_cycle failed code bits finish <<< "$result"
+echo "cosim smoke: cal_done at cycle $done_cycle, cal_fail $failed, code $code, $bits calibrated cycles, $finish closing rows"
 
 [ "$done_cycle" -ge 1 ] && [ "$done_cycle" -le 150 ] || fail "cal_done not within 150 cycles"
 [ "$failed" -eq 0 ] || fail "cal_fail asserted"
 [ "$code" != "none" ] || fail "no BITS phase in the log"
 [ "$code" -ge 35 ] && [ "$code" -le 39 ] || fail "code $code not within 2 of 37"
-[ "$sweep" -eq 34 ] || fail "sweep ran $sweep cycles, expected 34"
+[ "$bits" -eq 100 ] || fail "$bits calibrated cycles, expected 100"
+[ "$finish" -eq 1 ] || fail "$finish closing rows, expected 1"
 
 echo "cosim smoke: PASS"

@@ -17,7 +17,7 @@ vrst rst 0 pwl(0 0 45n 0 45.1n 1.2)
 * Digital side
 adigital [clk rst bit] [clk_d rst_d bit_d] to_digital
 acal [clk_d rst_d bit_d]
-+ [ta7 ta6 ta5 ta4 ta3 ta2 ta1 ta0 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 noise_d finished_d]
++ [ta7 ta6 ta5 ta4 ta3 ta2 ta1 ta0 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 finished_d]
 + harness
 aanalog [ta7 ta6 ta5 ta4 ta3 ta2 ta1 ta0 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 finished_d]
 + [va7 va6 va5 va4 va3 va2 va1 va0 vb7 vb6 vb5 vb4 vb3 vb2 vb1 vb0 finished] to_analog
