@@ -38,6 +38,10 @@ NOISE_TABLE = "noise.txt"
 GRID_TAUS = 2
 GRID_LENGTH_TAUS = 10
 GRID_LEAD = 0.6e-9
+# A run fails if a longer step, in the same time constants, passed over a decision whose node
+# difference was still below a tenth of the supply
+DAMPING_STEP_TAUS = 1.5
+OPEN_LEVEL = 0.1
 
 # The largest time step, apart from the print step: the solver takes its own fine steps
 # through every clock edge and release, and the rest of a cycle is quiet
@@ -293,6 +297,33 @@ def calibrated_bits(rows, count=BIT_COUNT):
     return bits[:count]
 
 
+def decision_steps(time_axis, difference, releases, level, window=10e-9):
+    """Longest time step in s from each release until the node difference first reaches level.
+
+    A decision that never reaches level is followed for window seconds.
+    """
+    time_axis = numpy.asarray(time_axis, dtype=float)
+    difference = numpy.abs(numpy.asarray(difference, dtype=float))
+    if time_axis.ndim != 1 or time_axis.shape != difference.shape or time_axis.size < 2:
+        raise ValueError("time and difference must be matching vectors of at least two samples")
+    if numpy.any(numpy.diff(time_axis) < 0) or not numpy.all(numpy.isfinite(difference)):
+        raise ValueError("a time axis that runs backwards or a difference that is not finite")
+    if not level > 0 or not len(releases):
+        raise ValueError(f"level {level} V or no release")
+    found = []
+    for release in releases:
+        if not time_axis[0] <= release < time_axis[-1]:
+            raise ValueError(f"release at {release} s lies outside the data")
+        after = numpy.nonzero((time_axis > release) & (time_axis <= release + window))[0]
+        reached = after[difference[after] >= level]
+        last = reached[0] if len(reached) else (after[-1] if len(after) else None)
+        points = numpy.concatenate(([release], time_axis[after[0]:last + 1])) if last is not None else [release]
+        if len(points) < 2:
+            raise ValueError(f"no sample follows the release at {release} s")
+        found.append(float(numpy.diff(points).max()))
+    return found
+
+
 def settle_time(time_axis, values, until, fraction=SETTLE_FRACTION):
     """Time after which values stay within fraction of their value at until, in s.
 
@@ -391,6 +422,17 @@ def main():
     releases = [t for t in releases if t > RELEASE_NS * 1e-9]
     cycles = [(release, row) for release, row in pair_releases(releases, rows) if row["phase"] in ("CAL", "BITS")]
 
+    # Check that no long step passed over an open decision
+    times, analog_bits = measure.resolve_times(time_axis, data["v(out_a)"], data["v(out_b)"], [t for t, _ in cycles],
+                                               run.vdd)
+    difference = data["v(out_a)"] - data["v(out_b)"]
+    decision_step = max(decision_steps(time_axis, difference, [t for t, _ in cycles], OPEN_LEVEL * run.vdd))
+    decision_step /= balance["tau"]
+    print(f"decision_step_tau = {decision_step:.6g}")
+    if decision_step > DAMPING_STEP_TAUS:
+        raise RuntimeError(f"a step of {decision_step:.3g} time constants passed over an open decision, "
+                           "which gear can damp: the decisions of this run are not trustworthy")
+
     # Calibration
     cal_cycles, done, final_code = calibration([row for _, row in cycles])
     say(f"top: cal_done {int(done)}, code {final_code}, calibrated in {cal_cycles} cycles")
@@ -400,16 +442,14 @@ def main():
     held_index = [k for k, (_, row) in enumerate(cycles) if row["phase"] == "BITS"][:BIT_COUNT]
     if len(held_index) < BIT_COUNT:
         raise RuntimeError(f"only {len(held_index)} calibrated releases in the data")
-    times, analog_bits = measure.resolve_times(time_axis, data["v(out_a)"], data["v(out_b)"],
-                                               [cycles[k][0] for k in held_index], run.vdd)
-    mismatched = sum(int(a) != int(b) for a, b in zip(random_bits, analog_bits))
+    mismatched = sum(int(random_bits[n]) != int(analog_bits[k]) for n, k in enumerate(held_index))
     try:
         statistics = measure.bit_statistics(random_bits)
     except ValueError as error:
         # A stuck or one-change sequence has no correlation: print the ones fraction alone
         say(f"top: bit statistics: {error}")
         statistics = {"ones_fraction": sum(random_bits) / len(random_bits)}
-    held_times = [float(time) for time in times]
+    held_times = [float(times[k]) for k in held_index]
 
     # Power over the calibrated bits
     start, end = cycles[held_index[0]][0], cycles[held_index[-1]][0]

@@ -235,3 +235,27 @@ def test_residual_rejects_bad_input():
         top.residual(balance, {0: 1e-9})
     with pytest.raises(ValueError):
         top.residual(dict(balance, sigma_n=0.0), {0: 1e-9, 1: 2e-9})
+
+
+# Step check
+
+def test_decision_steps_known_grid():
+    time_axis = numpy.array([0.0, 1.0, 1.5, 4.0, 4.2, 9.0, 9.1]) * 1e-9
+    difference = numpy.array([0.0, 0.001, 0.002, 0.01, 0.5, 0.5, -0.5])
+    steps = top.decision_steps(time_axis, difference, [1.2e-9, 8.95e-9], 0.1)
+    assert steps == pytest.approx([2.5e-9, 0.05e-9])
+    steps = top.decision_steps(time_axis, -difference, [8.95e-9, 1.2e-9], 0.1)
+    assert steps == pytest.approx([0.05e-9, 2.5e-9])
+    assert top.decision_steps(time_axis, difference * 0, [1.2e-9], 0.1, window=3e-9) == pytest.approx([2.5e-9])
+
+
+def test_decision_steps_rejects_bad_input():
+    time_axis = numpy.linspace(0, 10e-9, 11)
+    with pytest.raises(ValueError):
+        top.decision_steps(time_axis, numpy.zeros(10), [1e-9], 0.1)
+    with pytest.raises(ValueError):
+        top.decision_steps(time_axis, numpy.zeros(11), [11e-9], 0.1)
+    with pytest.raises(ValueError):
+        top.decision_steps(time_axis[::-1], numpy.zeros(11), [1e-9], 0.1)
+    with pytest.raises(ValueError):
+        top.decision_steps(time_axis, numpy.zeros(11), [1e-9], 0.0)
