@@ -116,6 +116,59 @@ bits, a step of -2.6 LSB at the 127 to 128 carry at ss_cold and -3.3 LSB at ff_h
 `smallest_step_lsb`). The steps near the calibrated code are what matter, and the residual row judges
 them.
 
+### Noise samples as breakpoints
+
+With the noise as current sources that ramp between samples, every sample was a breakpoint. After
+each one ngspice restarts at a tenth of the gap to the next and at most doubles its step, so a
+cycle at ss_cold took about 1050 time points, 715 of them in the 4 ns after release. The top bench
+now hands the noise to each core node as charge: a table source (XSPICE `filesource`) holds minus
+the running charge over 1 aF, and the 1 aF couples it to the node. The charge at every time point
+the solver takes is exact, so the samples are no longer breakpoints. Because the solver sees the
+current held over half samples, the noise is raised by the share of the balanced point's variance
+that ramps and hold pass (`noise_gain`, 0.79 at tt and 0.91 at ss_cold), which the first cut left
+out.
+
+### A long gear step freezes an open decision
+
+Without the noise breakpoints, one top run at ss_cold (mismatch sample 1) held a decision at the
+balanced point for 10 ns with a node difference of 5 mV. The solver had taken a 1.5 ns step, six
+time constants of the pair: a gear step longer than about 1.5 time constants damps a growing mode,
+and a difference of a few millivolts is below the truncation-error tolerance, so nothing rejected
+the step. The bench now places breakpoints every two time constants from each falling clock edge to
+ten time constants after the release, which caps every step through a decision at 0.8 time
+constants. It prints the longest step taken before the node difference reaches a tenth of the
+supply (`decision_step_tau`, 1.0 to 1.07 at the three corners) and fails the run above 1.5.
+
+### trtol held at 1 by the logic
+
+Any XSPICE device in a deck makes ngspice set trtol to 1 ("Reducing trtol to 1 for xspice 'A'
+devices"), so the top deck has a truncation tolerance seven times tighter than the other decks.
+Restoring 7 (`set xtrtol=7`) cuts the time points by 40% but changed a search bit at code 64 at
+ss_cold, and 2 or 3 shortened resolve times by 7 to 13%. The top deck keeps 1 and uses reltol 1e-3
+instead of the configuration's 1e-4. At 2e-3 bits change and some runs stop with "timestep too
+small". Against a run at 1e-4 with a breakpoint at every noise sample and the same noise (ss_cold
+and tt, nominal), the calibration took the same cycles, the code matched at tt and differed by one
+LSB at ss_cold (four dither decisions were near ties), the ones fraction differed by at most 0.01,
+mean resolve times by 2% and the slowest of the 100 bits by 4%.
+
+### Calibration that tracks a settling bias
+
+In the first mismatch samples of the top bench at ss_cold (`signoff sim signoff/orcite.toml top
+--corner ss_cold --samples 2`), calibration held codes of -71 and -201 that left the pair 5.5 and
+14.3 sigma_n from balance, with ones fractions of 0.01 and 0. The code was still walking through the
+whole averaging window, because vbias and vcasc settle within 1% only 2.7 to 2.8 us after power-up
+at ss_cold (1.8 us at ff_hot, 2.4 us at tt), long after the release at 500 ns. The nominal samples
+hide it, since their offset is zero. The bias must settle before the release (the plan's budget),
+and its rework is in progress.
+
+### Calibration far from the flip at tt
+
+At tt without mismatch the calibration held code 6, while the flip lies at code 0, so the residual
+is 0.34 sigma_n and the ones fraction 0.38. The nominal LSB is only 0.082 sigma_n at tt with the
+present bias, so the noisy search ended at code 13, and the dither needs about 80 cycles to walk
+back to the flip. The averaging window opens at the first change of direction and so takes in the
+walk. The LSB must be brought to its planned 0.165 to 0.185 sigma_n.
+
 ## Benchmark figures
 
 The figures below come from the sign-off run described in the README (schematic netlists, 8 runs side
@@ -138,3 +191,20 @@ transistor count of the first cut (about 130 devices with the bias). The whole s
 51 minutes, of which 19 runs stopped early at their failed operating point; with those runs complete,
 a sign-off run takes about 75 minutes, which CI allows (120 minutes) but which is above its
 30-minute aim.
+
+### Top run time
+
+The top bench now stops 100 bits after cal_done, starts the clock two cycles before the release,
+drops the closing sweep, takes the noise as charge, caps its steps with the breakpoint grid, uses
+reltol 1e-3, KLU and a largest step of 5 ns, and finds the residual in a separate noiseless run
+(`signoff sim signoff/orcite.toml top --corner CORNER --samples 0`, two runs side by side on the
+shared machine, schematic netlists):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Time points per cycle after release, previous bench | | 1052 | |
+| Time points per cycle after release | 120 | 109 | 127 |
+| CPU time of one top run (s) | 127 to 169 | 121 to 156 | 119 to 153 |
+
+The same run varied by 30% from one try to the next with the load of the machine. The balanced
+point takes about 16 s of each run and the residual 5 to 20 s.
