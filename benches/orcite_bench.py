@@ -499,7 +499,17 @@ def cycle_tests(run, name, tests, force):
         stop = (FIRST_CYCLE + 2 * len(members)) * PERIOD + 1e-9
         lines += [f"tran 100p {stop:.6g} 0 {SEARCH_MAX_STEP:.6g}", f"write {name}_{group}.raw"]
     lines.append(".endc")
-    run.simulate(name, "\n".join(lines))
+    try:
+        run.simulate(name, "\n".join(lines))
+    except RuntimeError as error:
+        # Retry once with half the largest step: the kit's MOS models stop now and then with a
+        # step too small at one release, and a finer step grid passes the same decisions
+        if "imestep too small" not in str(error):
+            raise
+        say(f"{name}: {error}; retrying with a largest step of {SEARCH_MAX_STEP / 2:g} s")
+        lines = [line.replace(f" 0 {SEARCH_MAX_STEP:.6g}", f" 0 {SEARCH_MAX_STEP / 2:.6g}") if line.startswith("tran ")
+                 else line for line in lines]
+        run.simulate(name, "\n".join(lines))
 
     outcomes = [None] * len(tests)
     for group, members in enumerate(groups.values()):
@@ -530,14 +540,24 @@ def rising_edges(time_axis, values, level):
 
 
 def bracket(points):
-    """(low, high) around the change of a noiseless sweep of (position, bit) pairs, or None with no change."""
+    """(low, high) around the change of a noiseless sweep of (position, bit) pairs, or None with no change.
+
+    Where the bit changes more than once, as across a step of the trim that goes the
+    wrong way, the bracket spans every change: from the last position before the first
+    change to the first one after the last. The bit must still fall from 1 to 0 overall.
+    """
     chosen = sorted(set(points))
+    positions = [position for position, _ in chosen]
+    bits = [bit for _, bit in chosen]
     try:
-        return measure.flip_code([position for position, _ in chosen], [bit for _, bit in chosen])
+        return measure.flip_code(positions, bits)
     except ValueError as error:
         if str(error).startswith("bit stays"):
             return None
-        raise
+        if not str(error).startswith("non-monotonic") or bits[0] != 1 or bits[-1] != 0:
+            raise
+    changes = [k for k in range(len(bits) - 1) if bits[k] != bits[k + 1]]
+    return positions[changes[0]], positions[changes[-1] + 1]
 
 
 def clamp(code):
@@ -573,8 +593,17 @@ def find_flips(run, centre, tau_guess, force):
     for run_index in range(1, 7):
         tests = [Test(prior, code) for prior in (1, 0) for code in plan]
         outcomes += cycle_tests(run, f"search{run_index}", tests, force)
-        brackets = {prior: bracket([(o.test.code, o.bit) for o in outcomes if o.test.prior == prior]) for prior in (1, 0)}
         known = sorted({o.test.code for o in outcomes})
+        try:
+            brackets = {prior: bracket([(o.test.code, o.bit) for o in outcomes if o.test.prior == prior])
+                        for prior in (1, 0)}
+        except ValueError as error:
+            # A step of the trim that goes the wrong way at an end of the codes tried so far:
+            # widen the search on both sides until the bit falls from 1 to 0 overall
+            if not str(error).startswith("non-monotonic"):
+                raise
+            plan = sorted({clamp(known[0] - k) for k in (1, 2, 4)} | {clamp(known[-1] + k) for k in (1, 2, 4)})
+            continue
         lost = [prior for prior, found in brackets.items() if found is None]
         if lost:
             bits = [o.bit for o in outcomes if o.test.prior == lost[0]]
@@ -585,7 +614,8 @@ def find_flips(run, centre, tau_guess, force):
             step = 1 if bits[0] == 1 else -1
             plan = sorted({clamp(edge + step * 2 ** k) for k in range(2, 8)})
             continue
-        wide = [found for found in brackets.values() if found[1] - found[0] > 1]
+        # A bracket is narrowed until every code inside it has been decided
+        wide = [found for found in brackets.values() if set(range(found[0] + 1, found[1])) - set(known)]
         if not wide:
             break
         plan = sorted({code for low, high in wide for code in range(low + 1, high)} - set(known))

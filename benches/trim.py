@@ -96,6 +96,8 @@ def main():
         print(f"trim_cpu_s = {run.cpu_seconds:.3g}")
         return 0
     flips, taus_search, outcomes = flips_found
+    widths = [high - low for low, high in (orcite_bench.bracket([(o.test.code, o.bit) for o in outcomes if o.test.prior == prior])
+                                           for prior in (1, 0))]
     flip = (flips[0] + flips[1]) / 2
     tau = max(taus_search.values())
 
@@ -131,6 +133,7 @@ def main():
     split = abs(flips[1] - flips[0]) * decision
     print(f"memory_over_noise = {max([split] + [abs(shift) for shift in memory.values()]) / sigma:.6g}")
     print(f"carry_step_lsb = {carry:.6g}")
+    print(f"flip_width_codes = {max(widths)}")
     print(f"tau_ns = {tau:.6g}")
     print(f"search_cycles = {2 * len(outcomes)}")
     print(f"trim_cpu_s = {run.cpu_seconds:.3g}")

@@ -215,12 +215,19 @@ def test_bracket_no_change():
     assert orcite_bench.bracket([(3, 1)]) is None
 
 
+def test_bracket_spans_a_step_that_goes_the_wrong_way():
+    # Both orders of the points give the outer bracket of a sweep whose bit falls, rises and falls again
+    points = [(-50, 1), (-49, 0), (-48, 1), (-47, 0), (-46, 0), (-52, 1)]
+    assert orcite_bench.bracket(points) == (-50, -47)
+    assert orcite_bench.bracket(list(reversed(points))) == (-50, -47)
+
+
 def test_bracket_garbled_sweeps_fail():
-    # Reversed polarity, two changes, one position with both bits, and a bit that is no bit
+    # Reversed polarity, changes that end where they began, one position with both bits, and a bit that is no bit
     with pytest.raises(ValueError):
         orcite_bench.bracket([(code, int(code > 2)) for code in range(5)])
     with pytest.raises(ValueError):
-        orcite_bench.bracket([(0, 1), (1, 0), (2, 1), (3, 0)])
+        orcite_bench.bracket([(0, 1), (1, 0), (2, 1), (3, 0), (4, 1)])
     with pytest.raises(ValueError):
         orcite_bench.bracket([(0, 1), (2, 1), (2, 0), (4, 0)])
     with pytest.raises(ValueError):

@@ -568,10 +568,27 @@ def test_find_flips_bracketed_at_once(monkeypatch):
     assert flips[0] == pytest.approx(1.5, abs=2e-3)
 
 
-def test_find_flips_non_monotonic_fails(monkeypatch):
+def test_find_flips_spans_a_step_that_goes_the_wrong_way(monkeypatch):
+    # Code -1 decides 0 between codes that decide 1, so the flip lies inside the outer bracket -2 to 4
     stub = CodeStub({0: 3.5, 1: 3.5}, bits=lambda test: int(test.code < 3.5) ^ int(test.code == -1))
     monkeypatch.setattr(orcite_bench, "cycle_tests", stub)
-    with pytest.raises(ValueError):
+    flips, _, _ = orcite_bench.find_flips(None, 0, TAU, 1e-6)
+    assert -2 < flips[0] < 4 and -2 < flips[1] < 4
+
+
+def test_find_flips_widens_past_a_rise_at_the_end(monkeypatch):
+    # The bit falls at -0.5, rises again at 1.5 and falls for good at 5.5, beyond the first codes tried
+    stub = CodeStub({0: 5.5, 1: 5.5}, bits=lambda test: int(test.code < -0.5 or 1.5 < test.code < 5.5))
+    monkeypatch.setattr(orcite_bench, "cycle_tests", stub)
+    flips, _, _ = orcite_bench.find_flips(None, 0, TAU, 1e-6)
+    assert len(stub.calls) >= 2
+    assert -1 < flips[0] < 6
+
+
+def test_find_flips_alternating_bits_fail(monkeypatch):
+    stub = CodeStub({0: 0.5, 1: 0.5}, bits=lambda test: test.code % 2)
+    monkeypatch.setattr(orcite_bench, "cycle_tests", stub)
+    with pytest.raises((ValueError, RuntimeError)):
         orcite_bench.find_flips(None, 0, TAU, 1e-6)
 
 
@@ -682,3 +699,34 @@ def test_flip_currents_non_monotonic_fails(monkeypatch):
     monkeypatch.setattr(orcite_bench, "cycle_tests", stub)
     with pytest.raises(ValueError):
         orcite_bench.flip_currents(None, [FlipRequest(0, 0)], [0.0], [[-5e-9, 5e-9, 10e-9]], TAU, "bad", 2 * UNIT, 0.0)
+
+
+# A transient that stops on a step too small is tried once more with half the largest step
+
+def test_cycle_tests_retries_a_step_too_small(tmp_path):
+    calls = []
+
+    def write(run, name, body):
+        calls.append(body)
+        if len(calls) == 1:
+            raise RuntimeError("ngspice failed on probe (exit 0): doAnalyses: TRAN:  Timestep too small")
+        write_ascii_raw(run.folder / f"{name}_0.raw", decision_waves(run.vdd, 2, [(0, 6.0), (1, 1.0)]))
+
+    outcomes = orcite_bench.cycle_tests(FakeRun(tmp_path, write), "probe", [Decision(0, 5)], 30e-9)
+    assert outcomes[0].bit == 1
+    steps = [float(line.split()[-1]) for body in calls for line in body.splitlines() if line.startswith("tran ")]
+    assert steps == [pytest.approx(orcite_bench.SEARCH_MAX_STEP), pytest.approx(orcite_bench.SEARCH_MAX_STEP / 2)]
+
+
+def test_cycle_tests_other_failures_and_a_second_step_too_small_fail(tmp_path):
+    def other(run, name, body):
+        raise RuntimeError("ngspice failed on probe (exit 1): Error: unknown subckt")
+
+    with pytest.raises(RuntimeError, match="unknown subckt"):
+        orcite_bench.cycle_tests(FakeRun(tmp_path, other), "probe", [Decision(0, 5)], 30e-9)
+
+    def always(run, name, body):
+        raise RuntimeError("ngspice failed on probe (exit 0): Timestep too small")
+
+    with pytest.raises(RuntimeError, match="Timestep too small"):
+        orcite_bench.cycle_tests(FakeRun(tmp_path, always), "probe", [Decision(0, 5)], 30e-9)
