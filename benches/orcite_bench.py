@@ -143,7 +143,7 @@ def balanced_point(run):
         lines += set_code(code)
         for side, sign in (("low", -1), ("high", 1)):
             lines += [f"dc VD 0 {sign * sweep_volts} {sign * sweep_step}",
-                      f"write sweep_{label}_{side}.raw i(VD) v(out_a) v(out_b)"]
+                      f"write sweep_{label}_{side}.raw i(VD) v(out_a) v(out_b) v(x1.vbias)"]
 
     # Take each bit's current with the difference held at zero
     for bank in ("a", "b"):
@@ -164,7 +164,11 @@ def balanced_point(run):
     for label in ("zero", "plus", "minus"):
         low = measure.read_raw(run.folder / f"sweep_{label}_low.raw")
         high = measure.read_raw(run.folder / f"sweep_{label}_high.raw")
-        joined = {name: numpy.concatenate([low[name][::-1], high[name][1:]]) for name in ("i(vd)", "v(out_a)", "v(out_b)")}
+        joined = {name: numpy.concatenate([low[name][::-1], high[name][1:]])
+                  for name in ("i(vd)", "v(out_a)", "v(out_b)", "v(x1.vbias)")}
+        joined, dropped = drop_false_bias_points(joined)
+        if dropped:
+            say(f"balance: {dropped} point(s) of the {label} sweep dropped, where the DC solution put vbias away from its level")
         difference = joined["v(out_a)"] - joined["v(out_b)"]
         result[label] = equilibrium(difference, joined["i(vd)"], joined["v(out_a)"] + joined["v(out_b)"])
         if label == "zero":
@@ -218,6 +222,23 @@ def balanced_point(run):
     result["tau"] = pole_time(frequency, magnitude)
     result["current_psd"] = measure.equivalent_current_psd(found["sigma_total"], frequency, magnitude, *NOISE_BAND)
     return summarise(result)
+
+
+# A DC sweep point whose vbias lies this far from the sweep's median is not a solution of the
+# circuit: the kit's DC solution of orcite_bias can stop at vbias near 44 mV with the reference
+# current flowing into the hold capacitor, which a transient from that point leaves at once
+FALSE_BIAS_VOLTS = 5e-3
+FALSE_BIAS_MOST = 3
+
+
+def drop_false_bias_points(joined):
+    """(sweep without the points whose vbias left its level, count dropped); too many raise."""
+    vbias = joined["v(x1.vbias)"]
+    keep = numpy.abs(vbias - numpy.median(vbias)) <= FALSE_BIAS_VOLTS
+    dropped = int(numpy.count_nonzero(~keep))
+    if dropped > FALSE_BIAS_MOST:
+        raise RuntimeError(f"the forced sweep has {dropped} points with vbias away from its level")
+    return {name: values[keep] for name, values in joined.items()}, dropped
 
 
 def equilibrium(difference, current, common):

@@ -78,8 +78,10 @@ First review: the plan
    * - R10
      - vbias charges its gate load from a few uA, so calibration could start on a moving bias.
      - medium
-     - orcite_bias adds reference units and current while ``rst_n`` is low; the top bench starts
-       from a supply ramp and releases reset at the minimum reset time.
+     - While ``rst_n`` is low, orcite_bias drives vbias from a replica of its reference through a
+       strong follower and runs copies of its branches and cascode chain at their own densities, so
+       both nodes sit at their final levels; the top bench starts from a supply ramp and releases
+       reset at the minimum reset time.
      - top bench ``vbias_settle_ns`` and ``vcasc_settle_ns`` against the release time
 
 Second review: the trim bank after the first transistor cut

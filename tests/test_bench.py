@@ -55,6 +55,46 @@ def test_equilibrium_needs_one_crossing():
         orcite_bench.equilibrium(difference, difference ** 2 - 0.001, difference)
 
 
+def false_bias_sweep():
+    difference = numpy.linspace(-0.1, 0.1, 101)
+    current = 50e-6 * (difference - 0.03)
+    vbias = numpy.full(101, 0.267)
+    # One point where the DC solution put vbias near 44 mV, with the current of the other state
+    current[52], vbias[52] = 1e-6, 0.044
+    return {"i(vd)": current, "v(out_a)": difference / 2, "v(out_b)": -difference / 2, "v(x1.vbias)": vbias}
+
+
+def test_false_bias_point_dropped():
+    joined, dropped = orcite_bench.drop_false_bias_points(false_bias_sweep())
+    assert dropped == 1
+    assert len(joined["i(vd)"]) == 100 and 0.044 not in joined["v(x1.vbias)"]
+    difference = joined["v(out_a)"] - joined["v(out_b)"]
+    point, _, _ = orcite_bench.equilibrium(difference, joined["i(vd)"], difference)
+    assert point == pytest.approx(0.03, abs=1e-9)
+
+
+def test_false_bias_point_is_what_breaks_the_equilibrium():
+    sweep = false_bias_sweep()
+    with pytest.raises(RuntimeError):
+        orcite_bench.equilibrium(sweep["v(out_a)"] - sweep["v(out_b)"], sweep["i(vd)"], sweep["v(out_a)"])
+
+
+def test_false_bias_none_and_too_many():
+    sweep = false_bias_sweep()
+    sweep["v(x1.vbias)"][52] = 0.2671
+    assert orcite_bench.drop_false_bias_points(sweep)[1] == 0
+    sweep["v(x1.vbias)"][[10, 20, 30, 40]] = 0.3
+    with pytest.raises(RuntimeError):
+        orcite_bench.drop_false_bias_points(sweep)
+
+
+def test_false_bias_needs_vbias():
+    sweep = false_bias_sweep()
+    del sweep["v(x1.vbias)"]
+    with pytest.raises(KeyError):
+        orcite_bench.drop_false_bias_points(sweep)
+
+
 def test_equilibrium_on_a_sweep_point():
     difference = numpy.linspace(-0.1, 0.1, 101)
     point, _, _ = orcite_bench.equilibrium(difference, 50e-6 * (difference - difference[60]), difference)

@@ -140,6 +140,9 @@ Fix: the channel charge grows with the square of the gate length, so the unit be
 the bank's gates). The kick at full code is then about 2 mV, and the charge that the bias delivers
 while a kick lasts leaves no measurable trace in the next decision.
 
+That was not enough at the hot corners: see "vbias that remembered the last bit through the
+disabled sources" below.
+
 ### Decisions that depended on tests two cycles back
 
 The first trim search changed the code every cycle and set the prior bit with a code of +255 or
@@ -230,6 +233,113 @@ After release the vcasc boost devices still held their gates at a rail, and at f
 subthreshold current pulled vcasc from 0.419 V to 0.359 V. Each of them now has a series switch at its
 rail side.
 
+### vbias that remembered the last bit through the disabled sources
+
+With four 40 x 40 um MIM capacitors on vbias, the memory across the major carry was 0.43 sigma_n at
+ff_hot and 0.12 at tt (trim bench, `signoff sim signoff/orcite.toml trim --corner ff_hot --samples 0`),
+against the project's memory row of 0.2. The first cut's bias, scaled to the same unit current, gave
+0.40 in the same run, so the reference was not the cause. An enabled source whose core node resolves
+low gives its channel charge to vbias and takes it back in the next precharge, but part of it first
+flows into the disabled sources' gate-to-drain capacitance through their channel resistance, which
+takes about 10 ns at ff_hot. The return is then incomplete at the next release, and vbias differs
+after a 0 and after a 1. The remainder falls with the square of the fast capacitance on vbias.
+
+Fix: eight 70 x 70 um MIM capacitors (about 53 pF at bcs, placed over the bank and the bias in the
+layout) hold vbias. The memory across the carry is then 0.080 sigma_n at ff_hot, 0.002 at tt and
+0.006 at ss_cold (same bench, nominal). A falling core node also pulls the enabled cascode gates and
+vcasc down, and the follower's pull-up restores them slowly; the 1.3 pF gate capacitor on vcasc keeps
+that part below 0.02 sigma_n (at half the size the memory at tt rose to 0.12 in a scratch run).
+
+### Bias that settled microseconds after the release
+
+With the helpers and followers of the second revision's bias, vbias reached 1% of its final value
+only 11 us after power-up at ss_cold, and vcasc after 1.1 to 2.3 us at every corner (scratch transient
+of `orcite_analog` from a 100 ns supply ramp, release at 500 ns). The first mismatch samples of the
+top bench at ss_cold then calibrated to codes that left the pair 5.5 and 14.3 sigma_n from balance,
+and 15 of the 20 ss_cold samples of the sign-off run stopped in the residual search. The large
+capacitor that the memory needs made it worse: 53 pF must be charged to within 2 mV.
+
+Fix: while `rst_n` is low, a replica of the reference (a copy of its branches at their own density,
+with its loop closed on a small node) settles with the branches, and a follower 24
+times the replica's own drives vbias to the replica's level with about 110 uA at ss_cold. The branch
+mirrors run with copies at eight times their current, the cascode chain with a copy at six times,
+and vcasc is coupled to the supply ramp so that it starts above its level and the followers, which
+sink far harder than they source, pull it down. The reset switches open on three staggered phases
+(`rst`, `run`, `rst_late`) so that no path shorts a bias node while `rst_n` rises, and two charge
+dummies return the charge that the falling switch gates take from the branch nodes. From the same
+scratch transient at full code, vbias and vcasc are within 1% of their final values at the 500 ns
+release at every PVT point:
+
+| Point | vbias at release | vbias within 1% from (ns) | vcasc at release | vcasc within 1% from (ns) |
+|---|---|---|---|---|
+| tt | -0.36% | 332 | -0.69% | 371 |
+| ss_cold | +0.01% | 396 | +0.05% | 464 |
+| ff_hot | -0.82% | 293 | -0.50% | 317 |
+| ss, -40 C, 1.32 V | -0.16% | 368 | -0.67% | 379 |
+| ff, 105 C, 1.0 V | -0.88% | 385 | -0.21% | 387 |
+
+The release itself moves both nodes by up to about 1.5% for 30 to 190 ns (the top bench's
+`vbias_settle_ns` and `vcasc_settle_ns` give the last sample outside 1% of the value after
+calibration: 318 to 545 ns and 585 to 629 ns in the nominal runs at the three corners). Those are
+the first six cycles after the release, while the search still takes steps of 4 LSB or more; the
+held code averages only cycles after the step has reached 1, and a 1.5% change of the unit current
+moves a flip code of 30 codes by half an LSB. The reset circuit draws about 10 uA at ss_cold and 20 uA at ff_hot while
+`rst_n` is low and nothing after release.
+
+### Noise samples as breakpoints
+
+With the noise as current sources that ramp between samples, every sample was a breakpoint. After
+each one ngspice restarts at a tenth of the gap to the next and at most doubles its step, so a
+cycle at ss_cold took about 1050 time points, 715 of them in the 4 ns after release. The top bench
+now hands the noise to each core node as charge: a table source (XSPICE `filesource`) holds minus
+the running charge over 1 aF, and the 1 aF couples it to the node. The charge at every time point
+the solver takes is exact, so the samples are no longer breakpoints. Because the solver sees the
+current held over half samples, the noise is raised by the share of the balanced point's variance
+that ramps and hold pass (`noise_gain`, 0.79 at tt and 0.91 at ss_cold), which the first cut left
+out.
+
+### A long gear step freezes an open decision
+
+Without the noise breakpoints, one top run at ss_cold (mismatch sample 1) held a decision at the
+balanced point for 10 ns with a node difference of 5 mV. The solver had taken a 1.5 ns step, six
+time constants of the pair: a gear step longer than about 1.5 time constants damps a growing mode,
+and a difference of a few millivolts is below the truncation-error tolerance, so nothing rejected
+the step. The bench now places breakpoints every two time constants from each falling clock edge to
+ten time constants after the release, which caps every step through a decision at 0.8 time
+constants. It prints the longest step taken before the node difference reaches a tenth of the
+supply (`decision_step_tau`, 1.0 to 1.07 at the three corners) and fails the run above 1.5.
+
+### trtol held at 1 by the logic
+
+Any XSPICE device in a deck makes ngspice set trtol to 1 ("Reducing trtol to 1 for xspice 'A'
+devices"), so the top deck has a truncation tolerance seven times tighter than the other decks.
+Restoring 7 (`set xtrtol=7`) cuts the time points by 40% but changed a search bit at code 64 at
+ss_cold, and 2 or 3 shortened resolve times by 7 to 13%. The top deck keeps 1 and uses reltol 1e-3
+instead of the configuration's 1e-4. At 2e-3 bits change and some runs stop with "timestep too
+small". Against a run at 1e-4 with a breakpoint at every noise sample and the same noise (ss_cold
+and tt, nominal), the calibration took the same cycles, the code matched at tt and differed by one
+LSB at ss_cold (four dither decisions were near ties), the ones fraction differed by at most 0.01,
+mean resolve times by 2% and the slowest of the 100 bits by 4%.
+
+### Calibration that tracks a settling bias
+
+In the first mismatch samples of the top bench at ss_cold (`signoff sim signoff/orcite.toml top
+--corner ss_cold --samples 2`), calibration held codes of -71 and -201 that left the pair 5.5 and
+14.3 sigma_n from balance, with ones fractions of 0.01 and 0. The code was still walking through the
+whole averaging window, because vbias and vcasc settle within 1% only 2.7 to 2.8 us after power-up
+at ss_cold (1.8 us at ff_hot, 2.4 us at tt), long after the release at 500 ns. The nominal samples
+hide it, since their offset is zero. Fix: the bias settles before the release ("Bias that settled
+microseconds after the release" above).
+
+### Calibration far from the flip at tt
+
+At tt without mismatch the calibration held code 6, while the flip lies at code 0, so the residual
+is 0.34 sigma_n and the ones fraction 0.38. The nominal LSB is only 0.082 sigma_n at tt with the
+present bias, so the noisy search ended at code 13, and the dither needs about 80 cycles to walk
+back to the flip. The averaging window opens at the first change of direction and so takes in the
+walk. Fix: the static bank and its bias bring the nominal LSB to 0.168 to 0.180 sigma_n at the three
+corners, and the nominal top run at tt then holds code 0 ("Trim bias figures" and the README's table).
+
 ## Trim bias figures
 
 The figures below come from the schematic of `orcite_bias` after the static bank of the second
@@ -295,59 +405,6 @@ boost is on, settling within 0.6 to 1.8 us at every corner.
 
 The bias draws 4.8 uW at tt, 1.3 uW at ss_cold and 11 uW at ff_hot (scratch operating point), and
 25 uW at tt while `rst_n` is low.
-
-### Noise samples as breakpoints
-
-With the noise as current sources that ramp between samples, every sample was a breakpoint. After
-each one ngspice restarts at a tenth of the gap to the next and at most doubles its step, so a
-cycle at ss_cold took about 1050 time points, 715 of them in the 4 ns after release. The top bench
-now hands the noise to each core node as charge: a table source (XSPICE `filesource`) holds minus
-the running charge over 1 aF, and the 1 aF couples it to the node. The charge at every time point
-the solver takes is exact, so the samples are no longer breakpoints. Because the solver sees the
-current held over half samples, the noise is raised by the share of the balanced point's variance
-that ramps and hold pass (`noise_gain`, 0.79 at tt and 0.91 at ss_cold), which the first cut left
-out.
-
-### A long gear step freezes an open decision
-
-Without the noise breakpoints, one top run at ss_cold (mismatch sample 1) held a decision at the
-balanced point for 10 ns with a node difference of 5 mV. The solver had taken a 1.5 ns step, six
-time constants of the pair: a gear step longer than about 1.5 time constants damps a growing mode,
-and a difference of a few millivolts is below the truncation-error tolerance, so nothing rejected
-the step. The bench now places breakpoints every two time constants from each falling clock edge to
-ten time constants after the release, which caps every step through a decision at 0.8 time
-constants. It prints the longest step taken before the node difference reaches a tenth of the
-supply (`decision_step_tau`, 1.0 to 1.07 at the three corners) and fails the run above 1.5.
-
-### trtol held at 1 by the logic
-
-Any XSPICE device in a deck makes ngspice set trtol to 1 ("Reducing trtol to 1 for xspice 'A'
-devices"), so the top deck has a truncation tolerance seven times tighter than the other decks.
-Restoring 7 (`set xtrtol=7`) cuts the time points by 40% but changed a search bit at code 64 at
-ss_cold, and 2 or 3 shortened resolve times by 7 to 13%. The top deck keeps 1 and uses reltol 1e-3
-instead of the configuration's 1e-4. At 2e-3 bits change and some runs stop with "timestep too
-small". Against a run at 1e-4 with a breakpoint at every noise sample and the same noise (ss_cold
-and tt, nominal), the calibration took the same cycles, the code matched at tt and differed by one
-LSB at ss_cold (four dither decisions were near ties), the ones fraction differed by at most 0.01,
-mean resolve times by 2% and the slowest of the 100 bits by 4%.
-
-### Calibration that tracks a settling bias
-
-In the first mismatch samples of the top bench at ss_cold (`signoff sim signoff/orcite.toml top
---corner ss_cold --samples 2`), calibration held codes of -71 and -201 that left the pair 5.5 and
-14.3 sigma_n from balance, with ones fractions of 0.01 and 0. The code was still walking through the
-whole averaging window, because vbias and vcasc settle within 1% only 2.7 to 2.8 us after power-up
-at ss_cold (1.8 us at ff_hot, 2.4 us at tt), long after the release at 500 ns. The nominal samples
-hide it, since their offset is zero. The bias must settle before the release (the plan's budget),
-and its rework is in progress.
-
-### Calibration far from the flip at tt
-
-At tt without mismatch the calibration held code 6, while the flip lies at code 0, so the residual
-is 0.34 sigma_n and the ones fraction 0.38. The nominal LSB is only 0.082 sigma_n at tt with the
-present bias, so the noisy search ended at code 13, and the dither needs about 80 cycles to walk
-back to the flip. The averaging window opens at the first change of direction and so takes in the
-walk. The LSB must be brought to its planned 0.165 to 0.185 sigma_n.
 
 ## Benchmark figures
 
