@@ -25,16 +25,17 @@ test-python:
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)
 
-# Run the trim bench once at each crossing of the specification's ranges
+# Run the trim bench and one top run once at each crossing of the specification's ranges
 # The passives' crossings need corners of their own, which benches/crossings.toml adds outside signoff/ so
 # that CI does not run them
 CROSSINGS := ss_cold_1v32 ff_hot_1v0 ss_cold_bcs ff_hot_wcs
 CROSSING_FIGURES := lsb_over_noise nominal_lsb_over_noise decision_lsb_mv local_lsb_over_noise current_check \
-	offset_over_range memory_over_noise carry_step_lsb tau_ns trim_cpu_s
-crossing_ss_cold_1v32 := $(SIGNOFF_CONFIG) trim --corner ss_cold --at vdd=1.32
-crossing_ff_hot_1v0 := $(SIGNOFF_CONFIG) trim --corner ff_hot --at vdd=1.0
-crossing_ss_cold_bcs := benches/crossings.toml trim --corner ss_cold_bcs
-crossing_ff_hot_wcs := benches/crossings.toml trim --corner ff_hot_wcs
+	offset_over_range memory_over_noise carry_step_lsb tau_ns trim_cpu_s \
+	ones_fraction cal_cycles final_code residual_sigma resolve_ns power_uw vbias_settle_ns vcasc_settle_ns top_cpu_s
+crossing_ss_cold_1v32 := $(SIGNOFF_CONFIG) trim top --corner ss_cold --at vdd=1.32
+crossing_ff_hot_1v0 := $(SIGNOFF_CONFIG) trim top --corner ff_hot --at vdd=1.0
+crossing_ss_cold_bcs := benches/crossings.toml trim top --corner ss_cold_bcs
+crossing_ff_hot_wcs := benches/crossings.toml trim top --corner ff_hot_wcs
 
 crossings: $(addprefix crossing-,$(CROSSINGS))
 	@echo

@@ -21,6 +21,8 @@ NOISE_WINDOW_MOST = 8e-9
 # Tie every node to ground through 1 TOhm: the sources of switched-off bits hang on leakage alone,
 # which at ss_cold leaves a full-supply operating point too ill-conditioned for Newton
 NODE_TIES = ".option rshunt=1e12"
+# Wire load on each input that a bench drives through a resistor
+INPUT_LOAD = "20f"
 BIT_COUNT = 8
 
 
@@ -43,6 +45,8 @@ class Run:
         self.corner = os.environ["SIGNOFF_CORNER"]
         self.seed = int(os.environ.get("SIGNOFF_SEED") or 0)
         self.cpu_seconds = 0.0
+        # vbias and vcasc at the balanced point, set by balanced_point
+        self.bias_levels = None
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SystemExit(f"missing {path}")
@@ -143,15 +147,16 @@ def balanced_point(run):
         lines += set_code(code)
         for side, sign in (("low", -1), ("high", 1)):
             lines += [f"dc VD 0 {sign * sweep_volts} {sign * sweep_step}",
-                      f"write sweep_{label}_{side}.raw i(VD) v(out_a) v(out_b) v(x1.vbias)"]
+                      f"write sweep_{label}_{side}.raw i(VD) v(out_a) v(out_b) v(x1.vbias) v(x1.vcasc)"]
 
     # Take each bit's current with the difference held at zero
     for bank in ("a", "b"):
         for k in range(BIT_COUNT):
             code = (1 << k) * (1 if bank == "a" else -1)
             lines += set_code(code)
-            lines += ["op", f"let step_{bank}{k} = i(VD)", f"print step_{bank}{k}"]
-    lines += set_code(0) + ["op", "let step_zero = i(VD)", "print step_zero"]
+            lines += ["op", f"let step_{bank}{k} = i(VD)", f"print step_{bank}{k}",
+                      f"let bias_{bank}{k} = v(x1.vbias)", f"print bias_{bank}{k}"]
+    lines += set_code(0) + ["op", "let step_zero = i(VD)", "print step_zero", "let bias_zero = v(x1.vbias)", "print bias_zero"]
 
     # Take the forcing source's share of a test current drawn from each node
     for side in ("a", "b"):
@@ -165,7 +170,7 @@ def balanced_point(run):
         low = measure.read_raw(run.folder / f"sweep_{label}_low.raw")
         high = measure.read_raw(run.folder / f"sweep_{label}_high.raw")
         joined = {name: numpy.concatenate([low[name][::-1], high[name][1:]])
-                  for name in ("i(vd)", "v(out_a)", "v(out_b)", "v(x1.vbias)")}
+                  for name in ("i(vd)", "v(out_a)", "v(out_b)", "v(x1.vbias)", "v(x1.vcasc)")}
         joined, dropped = drop_false_bias_points(joined)
         if dropped:
             say(f"balance: {dropped} point(s) of the {label} sweep dropped, where the DC solution put vbias away from its level")
@@ -173,8 +178,12 @@ def balanced_point(run):
         result[label] = equilibrium(difference, joined["i(vd)"], joined["v(out_a)"] + joined["v(out_b)"])
         if label == "zero":
             result["curve"] = (difference, joined["i(vd)"])
+            result["bias_levels"] = (float(numpy.median(joined["v(x1.vbias)"])), float(numpy.median(joined["v(x1.vcasc)"])))
+            run.bias_levels = result["bias_levels"]
     names = [f"step_{bank}{k}" for bank in "ab" for k in range(BIT_COUNT)] + ["step_zero", "probe_a", "probe_b"]
     steps = measure.figures(text, names)
+    biases = measure.figures(text, [f"bias_{bank}{k}" for bank in "ab" for k in range(BIT_COUNT)] + ["bias_zero"])
+    check_bias_level(biases, result["bias_levels"][0], "the step operating points")
     zero_current = steps["step_zero"]
     result["bank_a"] = numpy.array([steps[f"step_a{k}"] - zero_current for k in range(BIT_COUNT)])
     result["bank_b"] = numpy.array([steps[f"step_b{k}"] - zero_current for k in range(BIT_COUNT)])
@@ -195,7 +204,8 @@ def balanced_point(run):
         f"VD out_a hold {v_eq:.9g}",
         "LD hold out_b 1",
         NODE_TIES,
-        f".nodeset v(out_a)={high:.9g} v(out_b)={low:.9g}",
+        f".nodeset v(out_a)={high:.9g} v(out_b)={low:.9g} v(x1.vbias)={result['bias_levels'][0]:.9g} "
+        f"v(x1.vcasc)={result['bias_levels'][1]:.9g}",
         ".control",
         "set num_threads=1",
         "op",
@@ -239,6 +249,15 @@ def drop_false_bias_points(joined):
     if dropped > FALSE_BIAS_MOST:
         raise RuntimeError(f"the forced sweep has {dropped} points with vbias away from its level")
     return {name: values[keep] for name, values in joined.items()}, dropped
+
+
+def check_bias_level(values, level, where):
+    """Raise if any named vbias value lies away from the level of the forced sweep."""
+    wrong = {name: value for name, value in values.items() if not abs(value - level) <= FALSE_BIAS_VOLTS}
+    if wrong:
+        name, value = next(iter(wrong.items()))
+        raise RuntimeError(f"{where}: {len(wrong)} DC solution(s) put vbias away from {level:.4g} V "
+                           f"({name} = {value:.4g} V)")
 
 
 def equilibrium(difference, current, common):
@@ -493,21 +512,31 @@ def cycle_tests(run, name, tests, force):
     groups = {}
     for index, test in enumerate(tests):
         groups.setdefault(test.code, []).append(index)
+    bias_levels = getattr(run, "bias_levels", None)
     lines = [
         "VSUP vdd 0 {vdd}",
         f"VCLK clk_s 0 PULSE(0 {{vdd}} 0 100p 100p {PERIOD / 2 - 100e-12:.6g} {PERIOD:.6g})",
         "RCLK clk_s clk 1k",
         "VRST rst_s 0 {vdd}",
         "RRST rst_s rst_n 1k",
+        # The driven inputs get the load of a short wire: with only a few fF of gate on them,
+        # their time constant of a few ps made the kit's MOS models stop now and then with a
+        # step too small at a clock edge
+        f"CCLK clk 0 {INPUT_LOAD}",
+        f"CRST rst_n 0 {INPUT_LOAD}",
         ".param " + " ".join(f"b{port}=0" for port in trim_ports().split()),
-        *[f"VT{k} {port}_s 0 {{vdd*b{port}}}\nRT{k} {port}_s {port} 2k" for k, port in enumerate(trim_ports().split())],
+        *[f"VT{k} {port}_s 0 {{vdd*b{port}}}\nRT{k} {port}_s {port} 2k\nCT{k} {port} 0 {INPUT_LOAD}"
+          for k, port in enumerate(trim_ports().split())],
         *[f"I{source.upper()} out_{source[-1]} 0 PWL(0 0 1 0)" for source in ("test_a", "test_b", "preset_a", "preset_b")],
         f"X1 vdd 0 clk rst_n {trim_ports()} bit out_a out_b orcite_analog_probe",
         "CBIT bit 0 2f",
         NODE_TIES,
+        # Start each group's operating point from the bias levels of the balanced point, where the
+        # kit's DC solution otherwise stops now and then with vbias far below its level
+        *([f".nodeset v(x1.vbias)={bias_levels[0]:.9g} v(x1.vcasc)={bias_levels[1]:.9g}"] if bias_levels else []),
         ".control",
         "set num_threads=1",
-        "save v(out_a) v(out_b) v(x1.foot)",
+        "save v(out_a) v(out_b) v(x1.foot)" + (" v(x1.vbias)" if bias_levels else ""),
     ]
     for group, (code, members) in enumerate(groups.items()):
         bank_a, bank_b = code_bits(code)
@@ -520,22 +549,15 @@ def cycle_tests(run, name, tests, force):
         stop = (FIRST_CYCLE + 2 * len(members)) * PERIOD + 1e-9
         lines += [f"tran 100p {stop:.6g} 0 {SEARCH_MAX_STEP:.6g}", f"write {name}_{group}.raw"]
     lines.append(".endc")
-    try:
-        run.simulate(name, "\n".join(lines))
-    except RuntimeError as error:
-        # Retry once with half the largest step: the kit's MOS models stop now and then with a
-        # step too small at one release, and a finer step grid passes the same decisions
-        if "imestep too small" not in str(error):
-            raise
-        say(f"{name}: {error}; retrying with a largest step of {SEARCH_MAX_STEP / 2:g} s")
-        lines = [line.replace(f" 0 {SEARCH_MAX_STEP:.6g}", f" 0 {SEARCH_MAX_STEP / 2:.6g}") if line.startswith("tran ")
-                 else line for line in lines]
-        run.simulate(name, "\n".join(lines))
+    run.simulate(name, "\n".join(lines))
 
     outcomes = [None] * len(tests)
     for group, members in enumerate(groups.values()):
         data = measure.read_raw(run.folder / f"{name}_{group}.raw")
         time_axis = data["time"]
+        if bias_levels:
+            check_bias_level({f"{name}_{group} at 0 s": float(data["v(x1.vbias)"][0])}, bias_levels[0],
+                             "the search's operating point")
         releases = rising_edges(time_axis, data["v(x1.foot)"], run.vdd / 2)
         wanted = []
         for position in range(len(members)):

@@ -49,8 +49,6 @@ MAX_STEP = 5e-9
 PRINT_STEP = 100e-12
 # Newton and truncation tolerance of the transient, looser than the configuration's 1e-4
 RELATIVE_TOLERANCE = 1e-3
-# Tolerance of the one retry after a step too small
-RETRY_TOLERANCE = 5e-4
 
 # Residual search around zero test current, in bank units. A bracket of up to 4.5 units is
 # interpolated from the resolve times to within a few thousandths of sigma_n, so one run
@@ -210,7 +208,7 @@ def step_grid(windows, spacing):
     return measure.pwl_source_text("GRID", "step_grid", "0", points).replace("IGRID", "VGRID", 1)
 
 
-def deck(run, stimulus, reltol=RELATIVE_TOLERANCE):
+def deck(run, stimulus):
     harness = ROOT / "build" / "rtl" / "orcite_top_harness.vvp"
     if not harness.is_file():
         raise RuntimeError(f"{harness} is missing: run make first")
@@ -228,6 +226,8 @@ def deck(run, stimulus, reltol=RELATIVE_TOLERANCE):
         "RCLK clk_s clk 1k",
         f"VRST rst_s 0 PWL(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 0.1}n {{vdd}})",
         "RRST rst_s rst_n 1k",
+        f"CCLK clk 0 {orcite_bench.INPUT_LOAD}",
+        f"CRST rst_n 0 {orcite_bench.INPUT_LOAD}",
         f"X1 vdd 0 clk rst_n {trim_ports()} bit out_a out_b orcite_analog_probe",
         "CBIT bit 0 2f",
 
@@ -238,7 +238,8 @@ def deck(run, stimulus, reltol=RELATIVE_TOLERANCE):
         "ADIGITAL [clk rst_n bit] [clk_d rst_d bit_d] to_digital",
         f"ACAL [clk_d rst_d bit_d] [{digital} finished_d] harness",
         f"AANALOG [{digital} finished_d] [{analog} finished] to_analog",
-        *[f"RT{bank}{k} t{bank}{k}_o t{bank}{k} 2k" for bank in "ab" for k in range(8)],
+        *[f"RT{bank}{k} t{bank}{k}_o t{bank}{k} 2k\nCT{bank}{k} t{bank}{k} 0 {orcite_bench.INPUT_LOAD}"
+          for bank in "ab" for k in range(8)],
 
         # Injected noise and the step grid
         stimulus,
@@ -246,7 +247,7 @@ def deck(run, stimulus, reltol=RELATIVE_TOLERANCE):
         # d_cosim makes ngspice hold trtol at 1, and with the step grid that keeps every decision
         # accurate at a reltol of 1e-3; at 2e-3 bits change. KLU factors the matrix of the slow
         # corners about four times faster than the default solver.
-        f".option reltol={reltol:g} klu",
+        f".option reltol={RELATIVE_TOLERANCE:g} klu",
         ".control",
         "set num_threads=1",
         "save v(out_a) v(out_b) v(x1.foot) v(x1.vbias) v(x1.vcasc) i(VSUP) v(finished)",
@@ -417,15 +418,7 @@ def main():
     noise = noise_sources(run, balance["current_psd"] / gain, step, windows)
     grid_windows = [(start, start + GRID_LEAD + GRID_LENGTH_TAUS * balance["tau"]) for start, _ in windows]
     stimulus = noise + "\n" + step_grid(grid_windows, GRID_TAUS * balance["tau"])
-    try:
-        run.simulate("top", deck(run, stimulus))
-    except RuntimeError as error:
-        # The kit's MOS models stop now and then with a step too small inside a decision; the
-        # same run at half the tolerance takes other steps there and passes
-        if "imestep too small" not in str(error):
-            raise
-        say(f"top: {error}; retrying with reltol {RETRY_TOLERANCE:g}")
-        run.simulate("top", deck(run, stimulus, RETRY_TOLERANCE))
+    run.simulate("top", deck(run, stimulus))
     data = measure.read_raw(run.folder / "top.raw")
     rows = read_log(run.folder / "harness.log")
     time_axis = data["time"]

@@ -318,3 +318,18 @@ def test_imbalance_stuck_and_garbled():
         top.imbalance_from_fraction(1.2, 100)
     with pytest.raises(ValueError):
         top.imbalance_from_fraction(0.5, 0)
+
+
+def test_bias_level_inside_passes():
+    orcite_bench.check_bias_level({"bias_a0": 0.2672, "bias_zero": 0.2668}, 0.267, "steps")
+
+
+def test_bias_level_away_either_side_fails():
+    for value in (0.044, 0.29):
+        with pytest.raises(RuntimeError, match="away from"):
+            orcite_bench.check_bias_level({"bias_a0": 0.267, "bias_a1": value}, 0.267, "steps")
+
+
+def test_bias_level_nan_fails():
+    with pytest.raises(RuntimeError):
+        orcite_bench.check_bias_level({"bias_a0": float("nan")}, 0.267, "steps")

@@ -703,19 +703,25 @@ def test_flip_currents_non_monotonic_fails(monkeypatch):
 
 # A transient that stops on a step too small is tried once more with half the largest step
 
-def test_cycle_tests_retries_a_step_too_small(tmp_path):
+def test_cycle_tests_step_too_small_fails_without_retry(tmp_path):
     calls = []
 
     def write(run, name, body):
         calls.append(body)
-        if len(calls) == 1:
-            raise RuntimeError("ngspice failed on probe (exit 0): doAnalyses: TRAN:  Timestep too small")
-        write_ascii_raw(run.folder / f"{name}_0.raw", decision_waves(run.vdd, 2, [(0, 6.0), (1, 1.0)]))
+        raise RuntimeError("ngspice failed on probe (exit 0): doAnalyses: TRAN:  Timestep too small")
 
-    outcomes = orcite_bench.cycle_tests(FakeRun(tmp_path, write), "probe", [Decision(0, 5)], 30e-9)
-    assert outcomes[0].bit == 1
-    steps = [float(line.split()[-1]) for body in calls for line in body.splitlines() if line.startswith("tran ")]
-    assert steps == [pytest.approx(orcite_bench.SEARCH_MAX_STEP), pytest.approx(orcite_bench.SEARCH_MAX_STEP / 2)]
+    with pytest.raises(RuntimeError, match="Timestep too small"):
+        orcite_bench.cycle_tests(FakeRun(tmp_path, write), "probe", [Decision(0, 5)], 30e-9)
+    assert len(calls) == 1
+
+
+def test_cycle_tests_driven_inputs_carry_a_load(tmp_path):
+    run = FakeRun(tmp_path, lambda run, name, body: write_ascii_raw(
+        run.folder / f"{name}_0.raw", decision_waves(run.vdd, 2, [(0, 6.0), (1, 1.0)])))
+    orcite_bench.cycle_tests(run, "probe", [Decision(0, 5)], 30e-9)
+    body = run.decks[0][1]
+    assert "CCLK clk 0 " in body and "CRST rst_n 0 " in body
+    assert sum(line.startswith("CT") for line in body.splitlines()) == 16
 
 
 def test_cycle_tests_other_failures_and_a_second_step_too_small_fail(tmp_path):

@@ -286,6 +286,68 @@ held code averages only cycles after the step has reached 1, and a 1.5% change o
 moves a flip code of 30 codes by half an LSB. The reset circuit draws about 10 uA at ss_cold and 20 uA at ff_hot while
 `rst_n` is low and nothing after release.
 
+### False DC solutions with vbias far below its level
+
+In the trim and top runs of mismatch sample 1 at ss_cold (`signoff run signoff/orcite.toml`), one
+point of a forced DC sweep at full code, and in a rerun of the trim bench the operating point of
+the noise deck, had vbias at 44 mV instead of 267 mV (the sample's balance deck rerun with vbias
+saved). A transient from that point moves vbias up at 4 mV/us, the reference current into
+the hold capacitor, so it is no solution of the circuit: the kit's DC solution stops there because
+every device at vbias is off and the node has almost no conductance. The sweep then showed three
+equilibria and the run stopped. The benches now write vbias with every forced sweep and drop a
+point whose vbias lies more than 5 mV from the sweep's median (at most three per sweep, each
+printed), set the noise deck's and each search group's operating point from the sweep's vbias and
+vcasc with `.nodeset`, and fail a run whose step operating points or search groups start with vbias
+away from that level.
+
+### Calibration against a drifting vbias
+
+The sign-off run with the replica precharge (`signoff run signoff/orcite.toml`, schematic, 20
+mismatch samples at each corner) missed the residual row: the worst sample left 3.2 sigma_n at
+ss_cold, 0.70 at tt and 0.38 at ff_hot, against 0.4. The nominal runs held the flip code (0.009 to
+0.32 sigma_n). In the failing samples the ones fraction of the held bits was 0.65 to 0.87 where the
+residual was largest, so the calibrated code is really off, and vbias in the top run's waveform was
+still moving through the whole averaging window: 273.0 mV at 0.8 us and 270.3 mV at 4.8 us in
+ss_cold sample 5. The residual search starts from the operating point at the held code, so it sees
+the bias that the chip reaches later.
+
+Cause: while `rst_n` is low, vbias follows the replica reference through a follower that is 24
+times its own, and the two followers (0.13 um fingers) and the replica's own devices do not match
+the main reference. A DC operating point of `orcite_bias` alone with `rst_n` low and high (scratch,
+six mismatch seeds at ss_cold) put vbias in reset -9.1 to +6.6 mV from its level in operation.
+After release only the reference's own 47 units hold vbias against 53 pF, a time constant of about
+3 us at tt, 9 us at ss_cold and 1 us at ff_hot (scratch transient of `orcite_bias` alone, nominal).
+At ss_cold a millivolt of vbias is about 4% of the unit current, so a flip code of 40 moves by 1.6
+codes while the window averages.
+
+Attempts, each with its run:
+
+1. The second revision's first bias with density-matched reset boosts (helpers at eight times the
+   branch currents, a follower and a sink beside the reference's own devices). vbias reached 1% of
+   its level only 11 us after power-up at ss_cold; in the sign-off run before this one, 15 of the
+   20 top runs at ss_cold stopped in the residual search, and the first two samples calibrated 5.5
+   and 14.3 sigma_n away from balance.
+2. The replica precharge of the present `orcite_bias`, with 53 pF on vbias for the memory row:
+   vbias and vcasc within 1% at the release in the nominal runs at every PVT point, but the
+   residual above in mismatch.
+3. A reset loop closed around the main reference itself (scratch netlists, not committed): the
+   level shift XMF opened and seven units under a cascode put in its place at the reference drain
+   while `rst_n` is low, and the strong follower driven from that drain. The DC offset between
+   reset and operation fell to -0.3 to +0.5 mV at ss_cold, tt and ff_hot (three seeds each). But the
+   53 pF now lies inside the loop: from the supply ramp the loop overshot and then slewed back at
+   the reference's 0.3 uA, so vbias was still 39 mV low at 400 ns and 5 mV high at the 500 ns
+   release at ss_cold; a smaller compensation capacitor made it oscillate at tt and ff_hot; and at
+   release the reference drain had to climb 0.24 V back to its operating level, during which vbias
+   fell by 1.3 mV at tt.
+
+Analysis: the memory row needs the large hold capacitor with the present bank, and the reference's
+own conductance then makes vbias slow, so the precharge must match the reference to a few tens of
+microvolts at ss_cold, which no separate copy does. The residual row stays open in
+`signoff/pending` with its best figures. The ways left are a reset loop around the main reference
+that approaches its level from one side, with a longer minimum reset time; a reference with several
+times its current and units, which makes vbias faster but raises the memory that the generator's
+restoring leaves; or a bank whose memory does not need the hold capacitor.
+
 ### Noise samples as breakpoints
 
 With the noise as current sources that ramp between samples, every sample was a breakpoint. After
