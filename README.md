@@ -7,9 +7,9 @@ a binary-weighted NMOS pull-down bank on the weaker side until the pair is balan
 noise, then holds the code. A latch holds each resolved bit, and `rnd` delivers it to the controller.
 
 ```
- clk ──► orcite_clkbuf ──pre_n, pre, foot──► orcite_core ──out_a, out_b──► orcite_latch ──bit──┐
+ clk ──► orcite_clkbuf ──pre_n, foot───────► orcite_core ──out_a, out_b──► orcite_latch ──bit──┐
                                              │ pair, precharge, footer                        │
-                               vbias ──────► │ orcite_trim (side A), orcite_trim (side B)     │
+                        vbias, vcasc ──────► │ orcite_trim (side A), orcite_trim (side B)     │
  orcite_bias ─────────────────┘              ▲ trim_a[7:0], trim_b[7:0]                       ▼
                                              └──────────── orcite_cal (SystemVerilog) ◄───────┘
                                                            rnd, cal_done, cal_fail, cal_code
@@ -20,9 +20,9 @@ noise, then holds the code. A latch holds each resolved bit, and `rnd` delivers 
 | Block | Source | Function |
 |---|---|---|
 | orcite_core | spice/orcite_core.spice | Cross-coupled pair, precharge PMOS, NMOS footer, both trim banks |
-| orcite_trim | spice/orcite_trim.spice | One side's bank: per bit a cascode clocked by the footer, a switch and one source of 2^k fingers; each cascode source is reset during precharge |
-| orcite_bias | spice/orcite_bias.spice | vbias for the bank sources, with a reset boost |
-| orcite_clkbuf | spice/orcite_clkbuf.spice | Non-overlapping `pre_n`, `pre` and `foot` from `clk` |
+| orcite_trim | spice/orcite_trim.spice | One side's static bank: per bit one source of 2^k fingers on vbias under a cascode at the core node, whose gate a driver from vcasc switches between vcasc and VSS |
+| orcite_bias | spice/orcite_bias.spice | vbias (triode and poly-resistor branches, 53 pF hold) and vcasc for the bank, precharged through a replica while rst_n is low |
+| orcite_clkbuf | spice/orcite_clkbuf.spice | `pre_n` and `foot` from `clk`, the footer about two gate delays behind |
 | orcite_latch | spice/orcite_latch.spice | Matched inverters on both core nodes, then a NOR latch |
 | orcite_analog | spice/orcite_analog.spice | The analog top that connects the blocks |
 | orcite_cal | rtl/orcite_cal.sv | Start-up calibration, override, `rnd` and status |
@@ -34,49 +34,46 @@ resolved high. `cal_code` and `ovr_code` are {side, magnitude}, where side 1 sel
 
 Every figure below comes from the schematic netlists of the blocks (no block is drawn yet) with the
 calibration logic in ngspice through d_cosim. Noise in transient is injected from a `.noise` analysis
-at the balanced point, so every noise, entropy and ones-fraction figure is an estimate. The run that
-made each figure is named in its row. Rows not met stand in `signoff/pending`.
+at the balanced point, so every noise, entropy and ones-fraction figure is an estimate.
 
-The figures come from one sign-off run of the benches `top` and `trim` (`signoff run
-signoff/orcite.toml`, 63 runs of each on 8 cores, schematic netlists with estimated wire loads). The 19
-runs of each bench that failed their operating point there (18 samples at ss_cold and one at tt)
-were repeated with the same command benches after the balanced-point analysis gained its 1 TOhm node
-ties (design notes). Worst means
-the worst of the typical, ss_cold and ff_hot corners and the 20 mismatch samples at each, where the
-row has samples.
+The run behind the table is one sign-off run of the benches `top` and `trim` (`signoff run
+signoff/orcite.toml -j 8`, schematic, the nominal corner and 20 mismatch samples at tt, ss_cold and
+ff_hot, with the static bank and the replica-precharged bias of commit "Settle the trim bias before
+release"). Of its 126 runs, four gave no value (ss_cold samples 1, 10 and 13 of the top bench and
+ss_cold sample 1 of the trim bench); the benches have since been changed for their causes (design
+notes: False DC solutions with vbias far below its level). Worst is over all runs that gave a value.
 
 | Row | Limit | Worst | Status | Source |
 |---|---|---|---|---|
-| main_typ: ones fraction at tt | 0.3 to 0.7 | 0.49 | met | schematic, top at tt |
-| main_corners: ones fraction at every corner | 0.3 to 0.7 | 0.62 (ss_cold) | met | schematic, top at each corner |
-| resolve: worst release to 10% of the rails, ss_cold | at most 8 ns | 3.46 ns (ss_cold) | met | schematic, top at ss_cold, 20 samples |
-| cal_cycles: last change of the code | at most 150 | 115 (ss_cold) | met | schematic, top, 60 samples |
-| residual: by the balanced-point LSB | at most 0.4 sigma | 0.137 (ff_hot) | met, see imbalance | schematic, top, 60 samples |
-| power at tt, analog blocks only | at most 60 uW | 8.6 uW | met | schematic, top at tt |
-| trim_lsb: nominal LSB over sigma_n | at most 0.2 | 0.210 (ss_cold sample 2) | missed | schematic, trim, 60 samples |
-| trim_range: sigma of the flip code over 255 | at most 0.2 | 0.0048 (ss_cold) | met, see flip gap | schematic, trim, 60 samples |
-| memory (own row): flip split over sigma_n | at most 0.2 | 0.0074 (ss_cold) | met | schematic, trim, 60 samples |
-| imbalance (own row): from the ones fraction | at most 0.4 sigma | 2.58 | missed | schematic, top, 60 samples |
+| main_typ: ones fraction at tt | 0.3 to 0.7 | 0.60 | met | schematic, top at tt |
+| main_corners: ones fraction at every corner | 0.3 to 0.7 | 0.56 to 0.63 | met | schematic, top at each corner |
+| resolve: worst release to 10% of the rails, ss_cold | at most 8 ns | 2.95 ns (sample 7) | met | schematic, top at ss_cold, 19 samples |
+| cal_cycles: last change of the code | at most 150 | 118 (tt sample 11) | met | schematic, top, 60 runs |
+| residual: flip current at the held code, in sigma_n | at most 0.4 | 3.20 (ss_cold sample 16) | missed | schematic, top, 60 runs |
+| power at tt, analog blocks only | at most 60 uW | 9.2 uW | met | schematic, top at tt |
+| trim_lsb: larger of nominal and decision LSB over sigma_n | at most 0.2 | 0.193 (ss_cold sample 15) | met | schematic, trim, 62 runs |
+| trim_range: sigma of the flip code over 255 | at most 0.2 | 0.155 (ss_cold) | met | schematic, trim, 20 samples per corner |
+| memory (own row): flip shift after a 1 and a 0 | at most 0.2 sigma_n | 0.27 (ss_cold sample 12) | missed | schematic, trim, 62 runs |
+| trim_monotonic (own row): smallest equilibrium step | at least 0 | 0.877 LSB (tt) | met | schematic, trim, nominal corners |
 | entropy, model_flip, entropy_drift | | | not built | model |
 | logic_bench, logic_reset, flow rows | | | not built | logic |
 
-The residual and trim_range rows are met by their definitions at the balanced point, but the bits
-after calibration are not balanced. The bank trims mostly by switched charge, so one code step in the
-decision is worth tens of balanced-point LSBs (the trim bench's `flip_gap_lsb` reaches 140 codes), and
-the imbalance row, taken from the ones fraction of the calibrated bits, is missed in most samples. The
-design notes give the cause and the planned bank.
+The residual misses in mismatch because vbias, precharged to a replica's level a few millivolts from
+the reference's own, drifts through the averaging window; doc/design_notes.md (Calibration against a
+drifting vbias) gives the cause and three attempts. The ones fraction and imbalance_sigma are printed
+as information; doc/design_review.rst (R12) says why they gate nothing.
 
-Other figures of the same run:
+Other figures of the same run (ranges over the nominal run and the samples that gave a value):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sigma_n, balanced point (mV, estimate) | 0.997 | 1.046 | 1.061 |
-| sigma_os / sigma_n, sigma over 20 samples | 7.35 | 6.61 | 7.33 |
-| LSB / sigma_n, nominal | 0.139 | 0.180 | 0.172 |
-| tau, resolve-time slope in the trim search (ns), worst sample | 0.087 | 0.227 | 0.107 |
-| vbias within 1% of its calibrated value (ns from power-up) | 560 to 651 | 258 to 551 | 650 to 710 |
-| CPU time of one top run (s), 8 runs side by side | 351 to 423 | 452 to 537 | 339 to 402 |
-
+| LSB / sigma_n, nominal | 0.172 to 0.189 | 0.151 to 0.193 | 0.175 to 0.186 |
+| decision LSB / nominal LSB | 0.84 to 0.88 | 0.80 to 0.93 | 0.84 to 0.88 |
+| current_check (0.8 to 1.25) | 0.88 to 0.93 | 0.91 to 0.98 | 0.88 to 0.91 |
+| carry_step_lsb | -2.2 to 1.4 | -4.1 to 0.7 | -2.7 to 3.0 |
+| recovery_memory_over_noise | below 1e-6 | 0.003 to 0.014 | below 1e-7 |
+| CPU time of one top run (s), 8 runs side by side | 131 to 163 | 133 to 198 | 144 to 184 |
+| CPU time of one trim run (s), 8 runs side by side | 106 to 217 | 122 to 299 | 106 to 178 |
 
 ## Sign-off
 
@@ -88,8 +85,9 @@ The project needs the `signoff` command, which judges the benches, corners and l
 ## Use
 
 You need ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Verilator,
-Python 3 with NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. `.ci/run` installs the
-Python packages and runs everything that CI runs.
+Python 3 with NumPy and pytest, the `signoff` command, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+`.ci/run` installs NumPy and pytest into a virtual environment under build/venv and runs everything
+that CI runs.
 
 Build the logic for the benches and run the tests:
 
@@ -98,10 +96,16 @@ make
 make test
 ```
 
-Run the whole sign-off, which takes most of an hour on 8 cores:
+Run the whole sign-off, which takes about half an hour to 45 minutes on 8 cores:
 
 ```
 make signoff
+```
+
+Run the trim bench and one top run at each crossing of the supply and the passives (outside CI):
+
+```
+make crossings
 ```
 
 While designing, run one bench at one corner with `signoff sim signoff/orcite.toml top --corner tt --samples 0`.

@@ -38,25 +38,27 @@ zero, and held. The first bit after `ovr_en` falls is discarded.
 ## Reset
 
 Hold `rst_n` low for at least 400 ns after VDD has reached its final value. The trim bias is
-precharged during reset. The top testbench ramps VDD in 100 ns and releases reset at 500 ns, so it
-uses exactly this minimum. The bias still moves by a few millivolts in the first cycles after release at ff_hot
-(`vbias_settle_ns` in the table below).
+precharged through a replica of its reference during reset. The top testbench ramps VDD in 100 ns
+and releases reset at 500 ns, so it uses exactly this minimum. In the nominal runs vbias and vcasc
+are within 1% of their final values at the release at every PVT point; with device mismatch vbias
+keeps moving by a few millivolts for microseconds after the release, which leaves the calibrated
+code off the balance in some samples (see Characteristics).
 
 ## Characteristics
 
-The figures come from the sign-off run that the README describes (schematic netlists, noise injected
+The figures come from the sign-off run that the README names (schematic netlists, noise injected
 from `.noise` at the balanced point, so noise and ones-fraction figures are estimates). Ranges cover
-the nominal run and 20 mismatch samples at each corner.
+the nominal run and the mismatch samples at each corner that gave a value.
 
 | Characteristic | tt (1.2 V, 27 C) | ss_cold (1.0 V, -40 C) | ff_hot (1.32 V, 105 C) |
 |---|---|---|---|
-| Calibration, cycles from reset release | 109 to 112 | 108 to 115 | 108 to 114 |
-| Resolve time, release to 10% of the rails (ns) | 0.63 to 1.64 | 1.73 to 3.46 | 0.54 to 1.19 |
-| Supply power of the analog blocks after calibration (uW) | 8.2 to 8.8 | 4.2 to 4.4 | 12.4 to 13.4 |
-| Core noise sigma_n (mV, estimate) | 0.99 to 1.01 | 1.03 to 1.05 | 1.06 to 1.07 |
-| Trim LSB / sigma_n | 0.126 to 0.151 | 0.148 to 0.210 | 0.161 to 0.182 |
-| vbias within 1% of its calibrated value (ns from power-up) | 560 to 651 | 258 to 551 | 650 to 710 |
+| Calibration, cycles from reset release | 107 to 118 | 108 to 116 | 108 to 116 |
+| Mean resolve time, release to 10% of the rails (ns) | 0.89 to 1.22 | 2.0 to 3.0 | 0.75 to 1.19 |
+| Supply power of the analog blocks after calibration (uW) | 9.2 to 10.6 | 3.8 to 4.4 | 16.3 to 18.6 |
+| Core noise sigma_n (mV, estimate, nominal) | 0.94 | 0.87 | 1.09 |
+| Trim LSB / sigma_n | 0.172 to 0.189 | 0.151 to 0.193 | 0.175 to 0.186 |
+| Imbalance left at the held code (sigma_n) | 0.02 to 0.70 | 0.01 to 3.2 | 0.01 to 0.38 |
 
-The calibrated bits are not yet balanced in every sample: the trim bank acts mostly by switched
-charge, so the imbalance after calibration reached 2.6 sigma in the worst samples. `signoff/pending`
-lists this and every other open item. The power figure does not include the calibration logic.
+The imbalance after calibration exceeds the specification's 0.4 sigma_n in some mismatch samples
+at tt and ss_cold, because the bias drifts after reset. `signoff/pending` lists this and every
+other open item. The power figure does not include the calibration logic.
