@@ -53,7 +53,7 @@ the nominal run and the mismatch samples at each corner that gave a value.
 | Characteristic | tt (1.2 V, 27 C) | ss_cold (1.0 V, -40 C) | ff_hot (1.32 V, 105 C) |
 |---|---|---|---|
 | Calibration, cycles from reset release | 107 to 118 | 108 to 116 | 108 to 116 |
-| Mean resolve time, release to 10% of the rails (ns) | 0.89 to 1.22 | 2.0 to 3.0 | 0.75 to 1.19 |
+| Worst resolve time over 100 bits, release to 10% of the rails (ns) | 0.89 to 1.22 | 2.0 to 3.0 | 0.75 to 1.19 |
 | Supply power of the analog blocks after calibration (uW) | 9.2 to 10.6 | 3.8 to 4.4 | 16.3 to 18.6 |
 | Core noise sigma_n (mV, estimate, nominal) | 0.94 | 0.87 | 1.09 |
 | Trim LSB / sigma_n | 0.172 to 0.189 | 0.151 to 0.193 | 0.175 to 0.186 |
