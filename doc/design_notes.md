@@ -470,26 +470,26 @@ The bias draws 4.8 uW at tt, 1.3 uW at ss_cold and 11 uW at ff_hot (scratch oper
 
 ## Benchmark figures
 
-The figures below come from the sign-off run described in the README (schematic netlists, 8 runs side
-by side on 8 cores, so each run is slower than alone).
+The figures below come from one sign-off run of the static bank with the replica-precharged bias
+(`signoff run signoff/orcite.toml -j 8`, schematic netlists, 8 runs side by side on the 8 cores,
+so each run is slower than alone; scratch simulations shared the machine for part of the run). It
+took 2716 s for its 126 bench runs and 187 s for the planted fault.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sigma_n at the balanced point (mV, estimate) | 0.997 | 1.046 | 1.061 |
-| sigma_os / sigma_n, sigma of the offset over 20 samples | 7.35 | 6.61 | 7.33 |
-| LSB / sigma_n, nominal | 0.139 | 0.180 | 0.172 |
-| tau from the trim search (ns), nominal to worst sample | 0.06 to 0.087 | 0.13 to 0.227 | 0.045 to 0.107 |
-| tau of the balanced-point pole (ns), nominal | 0.103 | 0.213 | 0.081 |
-| CPU time of one top run (s) | 351 to 423 | 452 to 537 | 339 to 402 |
-| CPU time of one trim run (s) | 75 to 152 | 78 to 143 | 78 to 146 |
+| sigma_n at the balanced point (mV, estimate, nominal) | 0.943 | 0.865 | 1.087 |
+| offset / sigma_n over the samples | -15.1 to 12.8 | -17.1 to 11.6 | -12.8 to 12.5 |
+| LSB / sigma_n, nominal, over the samples | 0.172 to 0.189 | 0.151 to 0.193 | 0.175 to 0.186 |
+| Time points per cycle after release (top) | 120 to 125 | 108 to 112 | 127 to 133 |
+| CPU time of one top run (s) | 131 to 163 | 133 to 198 | 144 to 184 |
+| CPU time of one trim run (s) | 106 to 217 | 122 to 299 | 106 to 178 |
 
-One top run at ss_cold took 452 to 537 CPU-seconds, against a budget of about 3.8 CPU-minutes for each of
-the 63 top runs in a 30-minute CI on 8 cores. It exceeds that budget by about a factor of two. The
-noise window and the linear noise ramps were the measures taken; the rest of the time is the
-transistor count of the first cut (about 130 devices with the bias). The whole sign-off run took
-51 minutes, of which 19 runs stopped early at their failed operating point; with those runs complete,
-a sign-off run takes about 75 minutes, which CI allows (120 minutes) but which is above its
-30-minute aim.
+One top run took up to 198 CPU-seconds with 8 runs side by side, above the 150 that the CI budget
+allows it (`top_cpu` in `signoff/pending`). Alone or two side by side the same runs took 131 to
+152 s (nominal, `signoff sim signoff/orcite.toml top --corner tt,ss_cold,ff_hot --samples 0`), so
+most of the rise is the shared memory bandwidth and the scratch load of that run. The sign-off took
+45 minutes with that load; the earlier CI run on a clean clone, with the first static bias, took
+1725 s in all.
 
 ### Top run time
 
