@@ -236,7 +236,7 @@ def balanced_point(run):
 
 # A DC sweep point whose vbias lies this far from the sweep's median is not a solution of the
 # circuit: the kit's DC solution of orcite_bias can stop at vbias near 44 mV with the reference
-# current flowing into the hold capacitor, which a transient from that point leaves at once
+# current flowing into the hold capacitor; a transient from that point moves away from it
 FALSE_BIAS_VOLTS = 5e-3
 FALSE_BIAS_MOST = 3
 
@@ -519,9 +519,9 @@ def cycle_tests(run, name, tests, force):
         "RCLK clk_s clk 1k",
         "VRST rst_s 0 {vdd}",
         "RRST rst_s rst_n 1k",
-        # The driven inputs get the load of a short wire: with only a few fF of gate on them,
-        # their time constant of a few ps made the kit's MOS models stop now and then with a
-        # step too small at a clock edge
+        # The driven inputs get the load of a short wire, as on the chip. With only a few fF of
+        # gate on them, runs stopped now and then with a step too small at a clock or reset edge;
+        # whether this load prevents that is shown only by the runs that follow it
         f"CCLK clk 0 {INPUT_LOAD}",
         f"CRST rst_n 0 {INPUT_LOAD}",
         ".param " + " ".join(f"b{port}=0" for port in trim_ports().split()),
