@@ -300,6 +300,17 @@ printed), set the noise deck's and each search group's operating point from the 
 vcasc with `.nodeset`, and fail a run whose step operating points or search groups start with vbias
 away from that level.
 
+### Retries after a step too small void the run
+
+The trim and top benches retried a transient once with a finer step or tolerance when ngspice
+stopped with "timestep too small" (three times in the 126 runs of the sign-off run: the top run of
+tt sample 3 at 0.98 us, of ss_cold sample 10 at 2.1 us, and a residual search of ss_cold sample
+13 at a clock edge). The retries passed, but signoff voids a run whose output carries an ngspice
+error, so those rows had runs with no value. The retries are gone; the benches now load clk,
+rst_n and the trim inputs with 20 fF, the load of a short wire, because the stops came at nodes
+driven through 1 or 2 kOhm with only a few fF of gate. Whether that load removes the stops is
+shown only by the runs after it (the CI run in the benchmark figures).
+
 ### Calibration against a drifting vbias
 
 The sign-off run with the replica precharge (`signoff run signoff/orcite.toml`, schematic, 20
