@@ -300,6 +300,16 @@ printed), set the noise deck's and each search group's operating point from the 
 vcasc with `.nodeset`, and fail a run whose step operating points or search groups start with vbias
 away from that level.
 
+That check showed the false point to be common, not rare: in the CI run on a clean clone, 10 of the
+17 step operating points of ss_cold sample 1 and 2 of ss_cold sample 16 had vbias near 44 mV, and
+the runs stopped. The sign-off run before the check could not see this in its step operating
+points or in the operating points from which each search group starts, so its figures for the
+samples concerned may rest on a bank that was nearly off (it cannot say which samples these are).
+A `.nodeset` of vbias and vcasc from an operating point with `rst_n` low (scratch change, not kept)
+did not move the step operating points off the false point. The fix still open is a DC path that
+makes the false point impossible in `orcite_bias`, or operating points taken at the end of a short
+transient from reset.
+
 ### Retries after a step too small void the run
 
 The trim and top benches retried a transient once with a finer step or tolerance when ngspice
