@@ -40,8 +40,10 @@ The run behind the table is one sign-off run of the benches `top` and `trim` (`s
 signoff/orcite.toml -j 8`, schematic, the nominal corner and 20 mismatch samples at tt, ss_cold and
 ff_hot, with the static bank and the replica-precharged bias of commit "Settle the trim bias before
 release"). Of its 126 runs, four gave no value (ss_cold samples 1, 10 and 13 of the top bench and
-ss_cold sample 1 of the trim bench); the benches have since been changed for their causes (design
-notes: False DC solutions with vbias far below its level). Worst is over all runs that gave a value.
+ss_cold sample 1 of the trim bench). The benches have since gained a check for false DC points of
+the bias, which showed them to be common at ss_cold with mismatch, so the figures of that run for
+some ss_cold samples may rest on a nearly-off bank (design notes: False DC solutions with vbias far
+below its level; `signoff/pending`). Worst is over all runs that gave a value.
 
 | Row | Limit | Worst | Status | Source |
 |---|---|---|---|---|
