@@ -511,6 +511,8 @@ allows it (`top_cpu` in `signoff/pending`). Alone or two side by side the same r
 most of the rise is the shared memory bandwidth and the scratch load of that run. The sign-off took
 45 minutes with that load; the earlier CI run on a clean clone, with the first static bias, took
 1725 s in all.
+`.ci/run` on a clean clone of the present tree (empty HOME, system PATH) took 2224 s and failed:
+false DC points of the bias stopped ss_cold runs, and the planted fault's ss_cold run stopped too.
 
 ### Top run time
 
