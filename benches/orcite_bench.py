@@ -211,6 +211,8 @@ def balanced_point(run):
         "op",
         "let bp_diff = v(out_a)-v(out_b)",
         "print bp_diff",
+        "let bias_noise = v(x1.vbias)",
+        "print bias_noise",
         f"ac dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}",
         "let transfer = mag(v(out_a)-v(out_b))",
         "wrdata transfer.txt transfer",
@@ -221,7 +223,8 @@ def balanced_point(run):
         ".endc",
     ]
     text = run.simulate("noise", "\n".join(lines))
-    found = measure.figures(text, ["bp_diff", "sigma_total"])
+    found = measure.figures(text, ["bp_diff", "sigma_total", "bias_noise"])
+    check_bias_level({"bias_noise": found["bias_noise"]}, result["bias_levels"][0], "the noise operating point")
     if abs(found["bp_diff"] - v_eq) > 2e-3:
         raise RuntimeError(f"the operating point left the balanced point: {found['bp_diff']:.4g} V against {v_eq:.4g} V")
     transfer = numpy.loadtxt(run.folder / "transfer.txt")
@@ -513,6 +516,8 @@ def cycle_tests(run, name, tests, force):
     for index, test in enumerate(tests):
         groups.setdefault(test.code, []).append(index)
     bias_levels = getattr(run, "bias_levels", None)
+    if isinstance(run, Run) and bias_levels is None:
+        raise RuntimeError(f"{name}: no bias levels to check the search against; take the balanced point first")
     lines = [
         "VSUP vdd 0 {vdd}",
         f"VCLK clk_s 0 PULSE(0 {{vdd}} 0 100p 100p {PERIOD / 2 - 100e-12:.6g} {PERIOD:.6g})",

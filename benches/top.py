@@ -417,8 +417,7 @@ def main():
     windows = noise_windows(length)
     noise = noise_sources(run, balance["current_psd"] / gain, step, windows)
     grid_windows = [(start, start + GRID_LEAD + GRID_LENGTH_TAUS * balance["tau"]) for start, _ in windows]
-    stimulus = noise + "\n" + step_grid(grid_windows, GRID_TAUS * balance["tau"])
-    run.simulate("top", deck(run, stimulus))
+    run.simulate("top", deck(run, noise + "\n" + step_grid(grid_windows, GRID_TAUS * balance["tau"])))
     data = measure.read_raw(run.folder / "top.raw")
     rows = read_log(run.folder / "harness.log")
     time_axis = data["time"]

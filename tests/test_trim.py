@@ -736,3 +736,10 @@ def test_cycle_tests_other_failures_and_a_second_step_too_small_fail(tmp_path):
 
     with pytest.raises(RuntimeError, match="Timestep too small"):
         orcite_bench.cycle_tests(FakeRun(tmp_path, always), "probe", [Decision(0, 5)], 30e-9)
+
+
+def test_cycle_tests_on_a_run_without_bias_levels_fails(tmp_path):
+    run = orcite_bench.Run.__new__(orcite_bench.Run)
+    run.folder, run.vdd, run.bias_levels = tmp_path, 1.2, None
+    with pytest.raises(RuntimeError, match="bias levels"):
+        orcite_bench.cycle_tests(run, "probe", [Decision(0, 5)], 30e-9)

@@ -506,9 +506,9 @@ took 2716 s for its 126 bench runs and 187 s for the planted fault.
 | CPU time of one trim run (s) | 106 to 217 | 122 to 299 | 106 to 178 |
 
 One top run took up to 198 CPU-seconds with 8 runs side by side, above the 150 that the CI budget
-allows it (`top_cpu` in `signoff/pending`). Alone or two side by side the same runs took 131 to
-152 s (nominal, `signoff sim signoff/orcite.toml top --corner tt,ss_cold,ff_hot --samples 0`), so
-most of the rise is the shared memory bandwidth and the scratch load of that run. The sign-off took
+allows it (`top_cpu` in `signoff/pending`). Three side by side, the nominal runs took 138 to
+152 s (`signoff sim signoff/orcite.toml top --corner tt,ss_cold,ff_hot --samples 0`), so the rise
+comes with sharing the machine; how much of it the scratch load caused was not measured. The sign-off took
 45 minutes with that load; the earlier CI run on a clean clone, with the first static bias, took
 1725 s in all.
 `.ci/run` on a clean clone of the present tree (empty HOME, system PATH) took 2224 s and failed:
