@@ -21,6 +21,12 @@ NOISE_WINDOW_MOST = 8e-9
 # Tie every node to ground through 1 TOhm: the sources of switched-off bits hang on leakage alone,
 # which at ss_cold leaves a full-supply operating point too ill-conditioned for Newton
 NODE_TIES = ".option rshunt=1e12"
+# Newton iterations for an operating point. With the default 100 the kit's DC solution of the bias
+# loop at ss_cold with mismatch often gives up, and ngspice then takes the state at the end of a
+# 10 us transient as the operating point, with the 53 pF on vbias still charging near 44 mV. At
+# 1000 every operating point of the ss_cold sample 1 balance converged directly; a deck whose log
+# shows that fallback fails (simulate below).
+NEWTON_OPTION = ".option itl1=1000"
 # Wire load on each input that a bench drives through a resistor
 INPUT_LOAD = "20f"
 BIT_COUNT = 8
@@ -65,7 +71,7 @@ class Run:
         """Run one deck in the run folder and return its log text; any ngspice error raises."""
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
-        deck.write_text(f"* Orcite {name} at {self.corner}\n{self.includes()}\n{body}\n.end\n")
+        deck.write_text(f"* Orcite {name} at {self.corner}\n{self.includes()}\n{NEWTON_OPTION}\n{body}\n.end\n")
         say(f"{name}: ngspice at {self.corner}" + (f" sample {self.seed}" if self.seed else ""))
         before = os.times()
         with open(log, "w") as stream:
@@ -74,13 +80,19 @@ class Run:
         after = os.times()
         self.cpu_seconds += (after.children_user - before.children_user) + (after.children_system - before.children_system)
         text = log.read_text(errors="replace")
-        problems = [line for line in text.splitlines()
-                    if re.search(r"^\s*(Error|ERROR|Fatal)\b|[Tt]imestep too small|simulation\(s\) aborted|"
-                                 r"doAnalyses: .*fail|cannot open|Unable to open", line)]
+        problems = log_problems(text)
         if done.returncode != 0 or problems:
             raise RuntimeError(f"ngspice failed on {name} (exit {done.returncode}): "
                                f"{problems[0] if problems else 'see log'}; log {log}")
         return text
+
+
+def log_problems(text):
+    """Lines of an ngspice log that void its results: errors, aborted analyses, steps too small,
+    and an operating point taken from ngspice's transient fallback."""
+    return [line for line in text.splitlines()
+            if re.search(r"^\s*(Error|ERROR|Fatal)\b|[Tt]imestep too small|simulation\(s\) aborted|"
+                         r"Transient op started|doAnalyses: .*fail|cannot open|Unable to open", line)]
 
 
 def probe_subcircuit():
@@ -171,9 +183,7 @@ def balanced_point(run):
         high = measure.read_raw(run.folder / f"sweep_{label}_high.raw")
         joined = {name: numpy.concatenate([low[name][::-1], high[name][1:]])
                   for name in ("i(vd)", "v(out_a)", "v(out_b)", "v(x1.vbias)", "v(x1.vcasc)")}
-        joined, dropped = drop_false_bias_points(joined)
-        if dropped:
-            say(f"balance: {dropped} point(s) of the {label} sweep dropped, where the DC solution put vbias away from its level")
+        check_sweep_bias(joined, label)
         difference = joined["v(out_a)"] - joined["v(out_b)"]
         result[label] = equilibrium(difference, joined["i(vd)"], joined["v(out_a)"] + joined["v(out_b)"])
         if label == "zero":
@@ -233,25 +243,24 @@ def balanced_point(run):
     frequency, magnitude = transfer[:, 0], numpy.abs(transfer[:, 1])
     result["sigma_n"] = found["sigma_total"]
     result["tau"] = pole_time(frequency, magnitude)
+    run.tau_bp = result["tau"]
     result["current_psd"] = measure.equivalent_current_psd(found["sigma_total"], frequency, magnitude, *NOISE_BAND)
     return summarise(result)
 
 
-# A DC sweep point whose vbias lies this far from the sweep's median is not a solution of the
-# circuit: the kit's DC solution of orcite_bias can stop at vbias near 44 mV with the reference
-# current flowing into the hold capacitor; a transient from that point moves away from it
+# A DC solution whose vbias lies this far from the level of the code-0 sweep is not a solution of the
+# circuit. The one seen so far was ngspice's fallback to a transient operating point (NEWTON_OPTION
+# above), which the log check now fails, so these checks are guards that find none.
 FALSE_BIAS_VOLTS = 5e-3
-FALSE_BIAS_MOST = 3
 
 
-def drop_false_bias_points(joined):
-    """(sweep without the points whose vbias left its level, count dropped); too many raise."""
+def check_sweep_bias(joined, label):
+    """Raise if any point of a forced sweep put vbias away from the sweep's median."""
     vbias = joined["v(x1.vbias)"]
-    keep = numpy.abs(vbias - numpy.median(vbias)) <= FALSE_BIAS_VOLTS
-    dropped = int(numpy.count_nonzero(~keep))
-    if dropped > FALSE_BIAS_MOST:
-        raise RuntimeError(f"the forced sweep has {dropped} points with vbias away from its level")
-    return {name: values[keep] for name, values in joined.items()}, dropped
+    wrong = numpy.flatnonzero(~(numpy.abs(vbias - numpy.median(vbias)) <= FALSE_BIAS_VOLTS))
+    if len(wrong):
+        raise RuntimeError(f"the {label} sweep has {len(wrong)} point(s) with vbias away from its level "
+                           f"(first {vbias[wrong[0]]:.4g} V)")
 
 
 def check_bias_level(values, level, where):
@@ -505,6 +514,61 @@ def test_waves(tests, force):
     return waves
 
 
+# Breakpoints every two time constants of the balanced point, from the falling clock edge
+# to ten time constants after the release, which follows the edge by at most 0.5 ns (ss_cold)
+GRID_TAUS = 2
+GRID_LENGTH_TAUS = 10
+GRID_LEAD = 0.6e-9
+
+
+def step_grid(windows, spacing):
+    """Breakpoints every spacing through each window, from a source on a node of its own.
+
+    A gear step longer than about 1.5 time constants of the pair damps its
+    growing mode. While the difference of the core nodes is a few millivolts,
+    below the truncation-error tolerance, nothing else stops such a step, and
+    a decision can then sit at the balanced point for nanoseconds. After each
+    breakpoint the solver restarts at a tenth of the spacing and at most
+    doubles its step, so no step through a window exceeds 0.4 spacings.
+    """
+    if not spacing > 0:
+        raise ValueError(f"grid spacing {spacing} s is not positive")
+    points = [(0.0, 0.0)]
+    for start, end in windows:
+        count = int((end - start) / spacing + 1e-9)
+        # Alternate the level so that every corner is a breakpoint
+        points += [(start + k * spacing, 1e-3 * ((len(points) + k) % 2)) for k in range(count + 1)]
+    return measure.pwl_source_text("GRID", "step_grid", "0", points).replace("IGRID", "VGRID", 1)
+
+
+# Clock edges of 100 ps, high for half a period
+CLOCK_EDGE = 100e-12
+
+
+def clock_source(start, stop, vdd):
+    """Voltage source VCLK on clk_s: a clock that rises at start and every PERIOD after it until stop.
+
+    The edges are listed one by one. ngspice's PULSE source reaches the rising edge of cycle k both
+    as start + k * PERIOD and as the end of cycle k - 1; the two sums differ by a rounding step at
+    some edges, and the solver, having stopped one rounding step short of the edge, stopped there
+    with a step too small (top run of ss_cold sample 15 at 2.62 us, at the edge of cycle 108).
+    """
+    if not (stop > start >= 0 and vdd > 0):
+        raise ValueError(f"clock from {start} s to {stop} s at {vdd} V")
+    points = [(0.0, 0.0)] if start > 0 else []
+    cycle = 0
+    while start + cycle * PERIOD < stop:
+        rise = start + cycle * PERIOD
+        points += [(rise, 0.0), (rise + CLOCK_EDGE, vdd), (rise + PERIOD / 2, vdd), (rise + PERIOD / 2 + CLOCK_EDGE, 0.0)]
+        cycle += 1
+    if start == 0:
+        # A clock that starts at 0 is high at the operating point: the precharged core has one DC
+        # solution, while with the foot on it is a bistable latch, where the operating point of a
+        # search at ss_cold sample 1 fell back to a transient
+        points[0] = (0.0, vdd)
+    return measure.pwl_source_text("CLK", "clk_s", "0", points).replace("ICLK", "VCLK", 1)
+
+
 def cycle_tests(run, name, tests, force):
     """Resolve each test once, after a preset cycle that gives its prior bit.
 
@@ -516,11 +580,19 @@ def cycle_tests(run, name, tests, force):
     for index, test in enumerate(tests):
         groups.setdefault(test.code, []).append(index)
     bias_levels = getattr(run, "bias_levels", None)
-    if isinstance(run, Run) and bias_levels is None:
-        raise RuntimeError(f"{name}: no bias levels to check the search against; take the balanced point first")
+    tau = getattr(run, "tau_bp", None)
+    if isinstance(run, Run) and (bias_levels is None or tau is None):
+        raise RuntimeError(f"{name}: no bias levels or time constant for the search; take the balanced point first")
+    cycles = max(FIRST_CYCLE + 2 * len(members) for members in groups.values())
+    # The step grid of the top bench through every decision: the searches are noiseless, so a
+    # decision starts from millivolts and a long gear step damps it (ss_cold sample 16 stopped with
+    # a step too small in the middle of one, after steps of a whole time constant)
+    grid = [step_grid([((cycle + 0.5) * PERIOD, (cycle + 0.5) * PERIOD + GRID_LEAD + GRID_LENGTH_TAUS * tau)
+                       for cycle in range(cycles)], GRID_TAUS * tau)] if tau else []
     lines = [
         "VSUP vdd 0 {vdd}",
-        f"VCLK clk_s 0 PULSE(0 {{vdd}} 0 100p 100p {PERIOD / 2 - 100e-12:.6g} {PERIOD:.6g})",
+        clock_source(0.0, cycles * PERIOD + 1e-9, run.vdd),
+        *grid,
         "RCLK clk_s clk 1k",
         "VRST rst_s 0 {vdd}",
         "RRST rst_s rst_n 1k",

@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
 import orcite_bench  # noqa: E402
-from orcite_bench import NOISE_BAND, PERIOD, ROOT, FlipRequest, dc_equivalent, say, trim_ports  # noqa: E402
+from orcite_bench import (GRID_LEAD, GRID_LENGTH_TAUS, GRID_TAUS, NOISE_BAND, PERIOD, ROOT, FlipRequest,  # noqa: E402
+                          dc_equivalent, say, step_grid, trim_ports)
 from trim import PRESET_UNITS  # noqa: E402
 
 RAMP_NS = 100
@@ -33,11 +34,6 @@ NOISE_STEPS_PER_TAU = 2
 # Bench coupling of the noise charge, a ten-thousandth of a core node
 NOISE_COUPLING = 1e-18
 NOISE_TABLE = "noise.txt"
-# Breakpoints every two time constants of the balanced point, from the falling clock edge
-# to ten time constants after the release, which follows the edge by at most 0.5 ns (ss_cold)
-GRID_TAUS = 2
-GRID_LENGTH_TAUS = 10
-GRID_LEAD = 0.6e-9
 # A run fails if a longer step, in the same time constants, passed over a decision whose node
 # difference was still below a tenth of the supply
 DAMPING_STEP_TAUS = 1.5
@@ -188,26 +184,6 @@ def noise_sources(run, psd, step, windows):
     ])
 
 
-def step_grid(windows, spacing):
-    """Breakpoints every spacing through each window, from a source on a node of its own.
-
-    A gear step longer than about 1.5 time constants of the pair damps its
-    growing mode. While the difference of the core nodes is a few millivolts,
-    below the truncation-error tolerance, nothing else stops such a step, and
-    a decision can then sit at the balanced point for nanoseconds. After each
-    breakpoint the solver restarts at a tenth of the spacing and at most
-    doubles its step, so no step through a window exceeds 0.4 spacings.
-    """
-    if not spacing > 0:
-        raise ValueError(f"grid spacing {spacing} s is not positive")
-    points = [(0.0, 0.0)]
-    for start, end in windows:
-        count = int((end - start) / spacing + 1e-9)
-        # Alternate the level so that every corner is a breakpoint
-        points += [(start + k * spacing, 1e-3 * ((len(points) + k) % 2)) for k in range(count + 1)]
-    return measure.pwl_source_text("GRID", "step_grid", "0", points).replace("IGRID", "VGRID", 1)
-
-
 def deck(run, stimulus):
     harness = ROOT / "build" / "rtl" / "orcite_top_harness.vvp"
     if not harness.is_file():
@@ -222,7 +198,7 @@ def deck(run, stimulus):
     clock_start = (first_release_cycle() - CLOCK_LEAD_CYCLES) * PERIOD
     return "\n".join([
         f"VSUP vdd 0 PWL(0 0 {RAMP_NS}n {{vdd}})",
-        f"VCLK clk_s 0 PULSE(0 {{vdd}} {clock_start:.6g} 100p 100p {PERIOD / 2 - 100e-12:.6g} {PERIOD:.6g})",
+        orcite_bench.clock_source(clock_start, stop, vdd),
         "RCLK clk_s clk 1k",
         f"VRST rst_s 0 PWL(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 0.1}n {{vdd}})",
         "RRST rst_s rst_n 1k",

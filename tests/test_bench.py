@@ -64,13 +64,9 @@ def false_bias_sweep():
     return {"i(vd)": current, "v(out_a)": difference / 2, "v(out_b)": -difference / 2, "v(x1.vbias)": vbias}
 
 
-def test_false_bias_point_dropped():
-    joined, dropped = orcite_bench.drop_false_bias_points(false_bias_sweep())
-    assert dropped == 1
-    assert len(joined["i(vd)"]) == 100 and 0.044 not in joined["v(x1.vbias)"]
-    difference = joined["v(out_a)"] - joined["v(out_b)"]
-    point, _, _ = orcite_bench.equilibrium(difference, joined["i(vd)"], difference)
-    assert point == pytest.approx(0.03, abs=1e-9)
+def test_false_bias_point_fails_the_sweep():
+    with pytest.raises(RuntimeError, match="1 point"):
+        orcite_bench.check_sweep_bias(false_bias_sweep(), "zero")
 
 
 def test_false_bias_point_is_what_breaks_the_equilibrium():
@@ -79,20 +75,20 @@ def test_false_bias_point_is_what_breaks_the_equilibrium():
         orcite_bench.equilibrium(sweep["v(out_a)"] - sweep["v(out_b)"], sweep["i(vd)"], sweep["v(out_a)"])
 
 
-def test_false_bias_none_and_too_many():
+def test_sweep_bias_at_level_passes_and_nan_fails():
     sweep = false_bias_sweep()
     sweep["v(x1.vbias)"][52] = 0.2671
-    assert orcite_bench.drop_false_bias_points(sweep)[1] == 0
-    sweep["v(x1.vbias)"][[10, 20, 30, 40]] = 0.3
+    orcite_bench.check_sweep_bias(sweep, "zero")
+    sweep["v(x1.vbias)"][10] = float("nan")
     with pytest.raises(RuntimeError):
-        orcite_bench.drop_false_bias_points(sweep)
+        orcite_bench.check_sweep_bias(sweep, "zero")
 
 
-def test_false_bias_needs_vbias():
+def test_sweep_bias_needs_vbias():
     sweep = false_bias_sweep()
     del sweep["v(x1.vbias)"]
     with pytest.raises(KeyError):
-        orcite_bench.drop_false_bias_points(sweep)
+        orcite_bench.check_sweep_bias(sweep, "zero")
 
 
 def test_equilibrium_on_a_sweep_point():
@@ -333,3 +329,47 @@ def test_bias_level_away_either_side_fails():
 def test_bias_level_nan_fails():
     with pytest.raises(RuntimeError):
         orcite_bench.check_bias_level({"bias_a0": float("nan")}, 0.267, "steps")
+
+
+def test_log_problems_find_the_transient_fallback():
+    clean = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nv(x1.vbias) = 2.67e-01\n"
+    assert orcite_bench.log_problems(clean) == []
+    fallback = clean.replace("Dynamic gmin stepping completed", "Transient op started")
+    assert orcite_bench.log_problems(fallback) == ["Note: Transient op started"]
+    step = "doAnalyses: TRAN:  Timestep too small; time = 2.62e-06, timestep = 6.25e-21: cause unrecorded."
+    assert orcite_bench.log_problems(clean + step) == [step]
+
+
+def test_clock_source_edges():
+    text = orcite_bench.clock_source(460e-9, 2.7e-6, 1.0).replace("\n+", " ")
+    assert text.startswith("VCLK clk_s 0 PWL(0 0 4.6e-07 0 ")
+    values = [float(word) for word in text[text.index("(") + 1:text.rindex(")")].split()]
+    times, levels = values[0::2], values[1::2]
+    # The rising edge of cycle 108 lies at 2.62 us, written as that number
+    assert 2.62e-6 in times and levels[times.index(2.62e-6)] == 0.0
+    assert levels[times.index(2.62e-6) + 1] == 1.0 and times[times.index(2.62e-6) + 1] == pytest.approx(2.6201e-6)
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert times[-1] == pytest.approx(2.7e-6 - 20e-9 + 10.1e-9)
+
+
+def test_clock_source_from_zero_and_bad_input():
+    text = orcite_bench.clock_source(0.0, 40e-9, 1.2)
+    assert text.startswith("VCLK clk_s 0 PWL(0 1.2 1e-10 1.2 1e-08 1.2 1.01e-08 0 2e-08 0 ")
+    with pytest.raises(ValueError):
+        orcite_bench.clock_source(50e-9, 40e-9, 1.2)
+    with pytest.raises(ValueError):
+        orcite_bench.clock_source(0.0, 40e-9, 0.0)
+
+
+def test_step_grid_corners():
+    text = orcite_bench.step_grid([(1e-9, 2e-9), (21e-9, 22e-9)], 0.4e-9)
+    assert text.startswith("VGRID step_grid 0 PWL(")
+    values = [float(word) for word in text.split("PWL(")[1].rstrip(")").split()]
+    times, levels = values[0::2], values[1::2]
+    assert times == pytest.approx([0, 1e-9, 1.4e-9, 1.8e-9, 21e-9, 21.4e-9, 21.8e-9])
+    assert all(first != second for first, second in zip(levels[1:], levels[2:]))
+    with pytest.raises(ValueError):
+        orcite_bench.step_grid([(1e-9, 2e-9)], 0.0)
+
+
+# Settling, power and residual

@@ -154,19 +154,6 @@ def test_noise_windows_follow_falling_edges():
     assert windows[1][0] - windows[0][0] == pytest.approx(top.PERIOD)
 
 
-def test_step_grid_corners():
-    text = top.step_grid([(1e-9, 2e-9), (21e-9, 22e-9)], 0.4e-9)
-    assert text.startswith("VGRID step_grid 0 PWL(")
-    values = [float(word) for word in text.split("PWL(")[1].rstrip(")").split()]
-    times, levels = values[0::2], values[1::2]
-    assert times == pytest.approx([0, 1e-9, 1.4e-9, 1.8e-9, 21e-9, 21.4e-9, 21.8e-9])
-    assert all(first != second for first, second in zip(levels[1:], levels[2:]))
-    with pytest.raises(ValueError):
-        top.step_grid([(1e-9, 2e-9)], 0.0)
-
-
-# Settling, power and residual
-
 def test_settle_time_exponential():
     time_axis = numpy.linspace(0, 5e-6, 5001)
     values = 0.3 * (1 - numpy.exp(-time_axis / 200e-9))

@@ -291,24 +291,28 @@ moves a flip code of 30 codes by half an LSB. The reset circuit draws about 10 u
 In the trim and top runs of mismatch sample 1 at ss_cold (`signoff run signoff/orcite.toml`), one
 point of a forced DC sweep at full code, and in a rerun of the trim bench the operating point of
 the noise deck, had vbias at 44 mV instead of 267 mV (the sample's balance deck rerun with vbias
-saved). A transient from that point moves vbias up at 4 mV/us, the reference current into
-the hold capacitor, so it is no solution of the circuit: the kit's DC solution stops there because
-every device at vbias is off and the node has almost no conductance. The sweep then showed three
-equilibria and the run stopped. The benches now write vbias with every forced sweep and drop a
-point whose vbias lies more than 5 mV from the sweep's median (at most three per sweep, each
-printed), set the noise deck's and each search group's operating point from the sweep's vbias and
-vcasc with `.nodeset`, and fail a run whose step operating points or search groups start with vbias
-away from that level.
+saved). A transient from that point moves vbias up at 4 mV/us, the reference current into the hold
+capacitor, so it is no solution of the circuit. The benches then wrote vbias with every forced
+sweep, dropped sweep points away from the sweep's median, and failed a run whose step operating
+points or search groups started with vbias away from that level. That check showed the point to be
+common at ss_cold: in the CI run on a clean clone, 10 of the 17 step operating points of ss_cold
+sample 1 and 2 of ss_cold sample 16 had it, and the runs stopped. A `.nodeset` of vbias and vcasc
+from an operating point with `rst_n` low (scratch change, not kept) did not help.
 
-That check showed the false point to be common, not rare: in the CI run on a clean clone, 10 of the
-17 step operating points of ss_cold sample 1 and 2 of ss_cold sample 16 had vbias near 44 mV, and
-the runs stopped. The sign-off run before the check could not see this in its step operating
-points or in the operating points from which each search group starts, so its figures for the
-samples concerned may rest on a bank that was nearly off (it cannot say which samples these are).
-A `.nodeset` of vbias and vcasc from an operating point with `rst_n` low (scratch change, not kept)
-did not move the step operating points off the false point. The fix still open is a DC path that
-makes the false point impossible in `orcite_bias`, or operating points taken at the end of a short
-transient from reset.
+Cause, found by rerunning one step operating point of ss_cold sample 1 alone (scratch deck cut from
+the run's `balance.sp`): the direct Newton iteration, the dynamic and true gmin stepping and the
+source stepping all failed, and ngspice then took as the operating point the state at the end of
+its fallback transient ("Transient op started", 10 us by default), with the 53 pF on vbias still
+charging at 44 mV. The log said so in a note, which the benches did not read. The point is not a
+second state of `orcite_bias`; its loop has one.
+
+Fix: every deck sets `.option itl1=1000` (the Newton iteration limit for an operating point, 100 by
+default); with it all 17 step operating points of that sample converged through gmin stepping at
+267.09 mV. A log that shows the fallback now fails its run like an ngspice error, and the sweep
+points and operating points are still checked against the level of the code-0 sweep, but no longer
+dropped. A search group whose operating point fell back in the same sample (its clock low at 0 s,
+so the core was a bistable latch at DC) now starts with the clock high, where the precharged core
+has one DC solution.
 
 ### Retries after a step too small void the run
 
@@ -320,6 +324,27 @@ error, so those rows had runs with no value. The retries are gone; the benches n
 rst_n and the trim inputs with 20 fF, the load of a short wire, because the stops came at nodes
 driven through 1 or 2 kOhm with only a few fF of gate. Whether that load removes the stops is
 shown only by the runs after it (the CI run in the benchmark figures).
+
+### Steps too small at clock edges and in noiseless decisions
+
+The 20 fF loads did not remove the stops: the CI run on a clean clone lost the top run of ss_cold
+sample 15 at 2.62 us, and a later trim run at ss_cold (`signoff sim signoff/orcite.toml trim
+--corner ss_cold --samples 19`) the search of sample 16 at 31.4 ns. Two causes, each rerun alone
+from the run's own deck:
+
+- Clock edges. The top run of sample 15 had stopped one rounding step short of 2.62 us, the rising
+  edge of cycle 108. ngspice's PULSE source reaches that edge both as the start plus 108 periods and
+  as the end of cycle 107, and the two sums differ by one rounding step, so the solver was left with
+  a step of 1e-21 s to the next breakpoint. The three earlier stops of the sign-off run (top runs of
+  tt sample 3 at 0.98 us and ss_cold sample 10 at 2.1 us, a search at a clock edge) sat on rising
+  edges as well. The benches now list every clock edge in a PWL source; the same deck with that
+  clock ran to its end (scratch rerun of the sample 15 deck, 2.62 us passed).
+- Noiseless decisions. The search of sample 16 stopped in the middle of a decision, after gear steps
+  of about one time constant of the pair while the difference of the core nodes was still below
+  0.2 V. The trim bench's searches now carry the top bench's step grid (breakpoints every two time
+  constants of the balanced point from each falling clock edge to ten time constants after the
+  release); the sample's trim run then finished (`benches/trim.py` rerun alone with the sample's
+  header, trim_cpu_s 250).
 
 ### Calibration against a drifting vbias
 
@@ -488,6 +513,27 @@ boost is on, settling within 0.6 to 1.8 us at every corner.
 
 The bias draws 4.8 uW at tt, 1.3 uW at ss_cold and 11 uW at ff_hot (scratch operating point), and
 25 uW at tt while `rst_n` is low.
+
+## Crossings
+
+`make -j4 crossings` (schematic, nominal, one trim run and one top run at each crossing of the plan,
+with the benches of the commit that lists the clock edges and sets the Newton limit; 9 runs side by
+side on 8 cores) gave:
+
+| Crossing | LSB / sigma_n | decision / nominal LSB (decision_lsb_mv over lsb_mv) | current check | memory (sigma_n) | carry step (LSB) | cal_cycles | final code | residual (sigma_n) | resolve (ns) | power (uW) | vbias / vcasc last outside 1% (ns) | CPU trim, top (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.32 V | 0.169 | 0.84 | 0.90 | 0.012 | 0.66 | 111 | 1 | 0.133 | 0.85 | 9.6 | 362 / 579 | 153, 211 |
+| ff, 105 C, 1.0 V | 0.171 | 0.85 | 0.90 | 0.090 | 0.79 | 116 | 0 | 0.059 | 1.28 | 8.2 | 289 / 682 | 123, 185 |
+| ss_cold, passives bcs | 0.174 | 0.84 | 0.96 | 0.009 | -1.90 | 114 | 0 | 0.007 | 2.72 | 4.3 | 334 / 568 | 169, 200 |
+| ff_hot, passives wcs | 0.175 | 0.85 | 0.89 | 0.041 | 1.04 | 118 | -1 | 0.145 | 0.82 | 15.3 | 546 / 801 | 111, 170 |
+
+Every block works at every crossing and every row that the crossings touch is met there: LSB over
+sigma_n stays inside 0.165 to 0.185, the current check inside 0.8 to 1.25, memory and residual below
+0.2 and 0.4 sigma_n, calibration within 150 cycles and resolve within 8 ns. The release is at 500 ns,
+so vbias is within 1% of its final value by then at three crossings, and 46 ns later at ff_hot with
+wcs passives; vcasc is within 1% 68 to 301 ns after the release, the open row bias_settling. The
+decision LSB is below the nominal one at every crossing. The ones fractions (0.41 to 0.57 over 100
+bits) are information only (doc/design_review.rst, R12).
 
 ## Benchmark figures
 
