@@ -386,13 +386,69 @@ Attempts, each with its run:
    release the reference drain had to climb 0.24 V back to its operating level, during which vbias
    fell by 1.3 mV at tt.
 
+4. A faster reference and a better-matched precharge (scratch netlists, not committed; `orcite_bias`
+   alone from a 100 ns supply ramp with `rst_n` released at 500 ns, ss_cold mismatch sample 16, the
+   sample of the worst residual, and DC operating points with `rst_n` low and high for samples 5,
+   12 and 16). The committed bias sits 6.0 mV below its level at the release there and creeps up
+   with a time constant near 10 us (-5.8 mV at 1.5 us, -4.9 mV at 3 us). Ten times the reference's
+   mirrors and units at the same density (XMA, XMB, XMC, XMD, XMF, XMS) left the level unchanged
+   (266.38 mV) and cut the time constant after the release to about 1 us (-5.2 mV at the release,
+   -2.0 mV at 1.5 us, -0.35 mV at 3 us). Followers of 0.5 um fingers and a replica four times its size
+   brought the reset-to-operation offset of the three samples from +0.6, +8.1 and -5.9 mV to +1.3,
+   +1.9 and +0.4 mV, and vbias of sample 16 stayed within 0.8 mV of its level from the release on.
+   But the larger replica loop rang in reset (about 13 mV, period 20 to 40 ns, at ss_cold); four
+   times its compensation capacitor stopped the ringing at ss_cold but slowed the descent to the
+   level past the release (+4.9 mV at 500 ns), twice the followers' sinks restored the speed but
+   rang again, by up to 10 mV at ss_cold and 25 mV at tt, and at ff_hot left vbias 6 mV above its
+   level in reset. So the
+   reset loop needs its compensation designed again for a replica of that size at every corner,
+   which this attempt did not reach.
+
+5. A reference ten times faster, run through the whole sign-off (scratch netlist, not kept): the
+   reference at ten times its first size (as in attempt 4), the replica unchanged, followers of
+   0.26 um fingers at twice the width and sinks at twice their current. Scratch transients of `orcite_bias` alone (mismatch sample 16) put vbias 1.7 mV below
+   its level at the release at ss_cold and 1.9 mV at tt, with no ringing at ss_cold, tt or ff_hot;
+   the release itself moves vbias by about -0.9 mV, and the reference then closes the gap with a
+   time constant of about 1 us at ss_cold and 0.3 us at tt. The sign-off run of this bias
+   (`signoff run signoff/orcite.toml -j 8`, schematic) gave a residual of at most 0.39 sigma_n at tt
+   and 0.29 at ff_hot, both met, and at ss_cold 0.91 at worst (sample 5, 1.85 before), with six
+   samples above 0.4. Samples where the drift dominated fell far (sample 16 from 0.48 to 0.04,
+   sample 8 from 0.83 to 0.02, sample 19 from 1.01 to 0.21), but the largest remaining misses do
+   not grow with the held code: 0.76 sigma_n at code 14 (sample 14, 0.79 before) and 0.64 at code
+   5 (sample 6), where a 3% error of the unit current moves the flip by a fifth of an LSB. Their
+   ones fractions (0.74 and 0.70) confirm that the calibrated code is off by about four LSB. So a
+   second cause acts at ss_cold, one that the noiseless search at the held code does not share with
+   the calibration; the code changes of the dither, which move the bank's nodes in every cycle of
+   the calibration and in none of the search, are the suspect, not yet tested. The bias draws
+   about 10 uA more at tt (power 21 uW at tt in the same run, 9.2 before). Memory across the carry
+   at ss_cold sample 12 stayed at 0.209, and the nominal memory fell (ss_cold 0.16 to 0.008).
+   It was not kept: in that run the forced DC sweep of the balanced point at ss_cold sample 1
+   still fell back to ngspice's transient operating point with the Newton limits of the benches
+   (and also with 500 iterations for each sweep point and with the sweep cut to 0.2 V; a 1 ms
+   fallback transient in 1 us steps stopped with a step too small; scratch reruns of that deck), so a sample of every row at ss_cold gave no
+   value; there was no time left in this work to find why the larger reference makes that DC
+   solution harder. The figures of the README come from the replica bias of attempt 2.
+
 Analysis: the memory row needs the large hold capacitor with the present bank, and the reference's
 own conductance then makes vbias slow, so the precharge must match the reference to a few tens of
 microvolts at ss_cold, which no separate copy does. The residual row stays open in
-`signoff/pending` with its best figures. The ways left are a reset loop around the main reference
-that approaches its level from one side, with a longer minimum reset time; a reference with several
-times its current and units, which makes vbias faster but raises the memory that the generator's
-restoring leaves; or a bank whose memory does not need the hold capacitor.
+`signoff/pending` with its best figures. Attempt 5 took the part of attempt 4 that kept the reset loop stable; it needs DC solutions that
+converge at ss_cold sample 1 before it can be kept. A replica of four times its
+size with the reset loop's compensation designed again would take the offset at the release from
+about 2 mV to below 1 mV. Other ways for the drift are a reset loop around the main reference that approaches its level from
+one side, with a longer minimum reset time, or a bank whose memory does not need the hold capacitor.
+
+### Memory across the carry at ss_cold sample 12
+
+The memory row is missed in one run of 60: at ss_cold sample 12 the flip after a 1 and after a 0
+differ by 0.211 sigma_n at code 128 (clean-clone CI run with the replica bias) and 0.209 with the
+ten times faster reference (scratch sign-off run of attempt 5 in Calibration against a drifting
+vbias), against 0.2; at code 127 0.17 and
+0.11. Every other run gave 0.194 or less (ss_cold sample 7 in the CI run), and the nominal ss_cold run
+fell from 0.16 to 0.008 with the faster reference. The bank's own recovery term at that sample is 0.003 sigma_n, and the figure
+did not move when vbias became ten times stiffer, so the memory is not carried by vbias or by the
+recovery of the enabled sources. Where it is carried is not found yet; the row stays in
+`signoff/pending` with its figure.
 
 ### Noise samples as breakpoints
 
