@@ -24,8 +24,8 @@ NODE_TIES = ".option rshunt=1e12"
 # Newton iterations for an operating point. With the default 100 the kit's DC solution of the bias
 # loop at ss_cold with mismatch often gives up, and ngspice then takes the state at the end of a
 # 10 us transient as the operating point, with the 53 pF on vbias still charging near 44 mV. At
-# 1000 every operating point of the ss_cold sample 1 balance converged directly; a deck whose log
-# shows that fallback fails (simulate below).
+# 1000 every step operating point of the ss_cold sample 1 balance converged through gmin stepping;
+# a deck whose log shows that fallback fails (simulate below).
 NEWTON_OPTION = ".option itl1=1000"
 # Wire load on each input that a bench drives through a resistor
 INPUT_LOAD = "20f"

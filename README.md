@@ -36,46 +36,48 @@ Every figure below comes from the schematic netlists of the blocks (no block is 
 calibration logic in ngspice through d_cosim. Noise in transient is injected from a `.noise` analysis
 at the balanced point, so every noise, entropy and ones-fraction figure is an estimate.
 
-The run behind the table is one sign-off run of the benches `top` and `trim` (`signoff run
-signoff/orcite.toml -j 8`, schematic, the nominal corner and 20 mismatch samples at tt, ss_cold and
-ff_hot, with the static bank and the replica-precharged bias of commit "Settle the trim bias before
-release"). Of its 126 runs, four gave no value (ss_cold samples 1, 10 and 13 of the top bench and
-ss_cold sample 1 of the trim bench). The benches have since gained a check for false DC points of
-the bias, which showed them to be common at ss_cold with mismatch, so the figures of that run for
-some ss_cold samples may rest on a nearly-off bank (design notes: False DC solutions with vbias far
-below its level; `signoff/pending`). Worst is over all runs that gave a value.
+The run behind the table is `.ci/run` on a clean clone of the present tree (empty HOME, system
+PATH; it ended with SIGNOFF OPEN and exit 0 after 3485 s), whose `signoff run signoff/orcite.toml` covers the benches `top` and `trim` at the nominal
+corner and 20 mismatch samples at tt, ss_cold and ff_hot (126 runs, schematic, with the static bank
+and the replica-precharged bias). Every run gave a value. Worst is over all 63 runs of a bench.
 
 | Row | Limit | Worst | Status | Source |
 |---|---|---|---|---|
-| main_typ: ones fraction at tt | 0.3 to 0.7 | 0.60 | met | schematic, top at tt |
-| main_corners: ones fraction at every corner | 0.3 to 0.7 | 0.56 to 0.63 | met | schematic, top at each corner |
-| resolve: worst release to 10% of the rails, ss_cold | at most 8 ns | 2.95 ns (sample 7) | met | schematic, top at ss_cold, 19 samples |
-| cal_cycles: last change of the code | at most 150 | 118 (tt sample 11) | met | schematic, top, 60 runs |
-| residual: flip current at the held code, in sigma_n | at most 0.4 | 3.20 (ss_cold sample 16) | missed | schematic, top, 60 runs |
+| main_typ: ones fraction at tt | 0.3 to 0.7 | 0.59 | met | schematic, top at tt |
+| main_corners: ones fraction at every corner | 0.3 to 0.7 | 0.56 to 0.59 | met | schematic, top at each corner |
+| resolve: worst release to 10% of the rails, ss_cold | at most 8 ns | 3.13 ns (sample 10) | met | schematic, top at ss_cold, 20 samples |
+| cal_cycles: last change of the code | at most 150 | 125 (ss_cold sample 8) | met | schematic, top, 60 runs |
+| residual: flip current at the held code, in sigma_n | at most 0.4 | 1.85 (ss_cold sample 5); tt 0.68, ff_hot 0.38 | missed | schematic, top, 60 runs |
 | power at tt, analog blocks only | at most 60 uW | 9.2 uW | met | schematic, top at tt |
-| trim_lsb: larger of nominal and decision LSB over sigma_n | at most 0.2 | 0.193 (ss_cold sample 15) | met | schematic, trim, 62 runs |
-| trim_range: sigma of the flip code over 255 | at most 0.2 | 0.155 (ss_cold) | met | schematic, trim, 20 samples per corner |
-| memory (own row): flip shift after a 1 and a 0 | at most 0.2 sigma_n | 0.27 (ss_cold sample 12) | missed | schematic, trim, 62 runs |
+| trim_lsb: larger of nominal and decision LSB over sigma_n | at most 0.2 | 0.193 (ss_cold sample 15) | met | schematic, trim, 60 runs |
+| trim_range: sigma of the flip code over 255 | at most 0.2 | 0.151 (ss_cold) | met | schematic, trim, 20 samples per corner |
+| memory (own row): flip shift after a 1 and a 0 | at most 0.2 sigma_n | 0.211 (ss_cold sample 12) | missed | schematic, trim, 60 runs |
 | trim_monotonic (own row): smallest equilibrium step | at least 0 | 0.877 LSB (tt) | met | schematic, trim, nominal corners |
 | entropy, model_flip, entropy_drift | | | not built | model |
 | logic_bench, logic_reset, flow rows | | | not built | logic |
 
 The residual misses in mismatch because vbias, precharged to a replica's level a few millivolts from
-the reference's own, drifts through the averaging window; doc/design_notes.md (Calibration against a
-drifting vbias) gives the cause and three attempts. The ones fraction and imbalance_sigma are printed
-as information; doc/design_review.rst (R12) says why they gate nothing.
+the reference's own, drifts through the averaging window, and at ss_cold a second cause that is not
+found yet adds to it; doc/design_notes.md (Calibration against a drifting vbias) gives the causes and
+five attempts. The memory row is missed in one run of 60, at ss_cold sample 12 across the major carry
+(next highest 0.194); its cause is not found yet. The ones fraction and imbalance_sigma are printed
+as information; doc/design_review.rst (R12) says why they gate nothing. The planted fault
+bit6_fingers is caught in the same run.
 
-Other figures of the same run (ranges over the nominal run and the samples that gave a value):
+Other figures of the same run (ranges over the nominal run and the 20 samples):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | LSB / sigma_n, nominal | 0.172 to 0.189 | 0.151 to 0.193 | 0.175 to 0.186 |
-| decision LSB / nominal LSB | 0.84 to 0.88 | 0.80 to 0.93 | 0.84 to 0.88 |
-| current_check (0.8 to 1.25) | 0.88 to 0.93 | 0.91 to 0.98 | 0.88 to 0.91 |
-| carry_step_lsb | -2.2 to 1.4 | -4.1 to 0.7 | -2.7 to 3.0 |
+| decision LSB / nominal LSB | 0.83 to 0.86 | 0.80 to 0.92 | 0.83 to 0.86 |
+| current_check (0.8 to 1.25) | 0.88 to 0.92 | 0.90 to 0.98 | 0.87 to 0.90 |
+| carry_step_lsb | -1.2 to 1.1 | -4.1 to -0.9 | -0.1 to 1.7 |
 | recovery_memory_over_noise | below 1e-6 | 0.003 to 0.014 | below 1e-7 |
-| CPU time of one top run (s), 8 runs side by side | 131 to 163 | 133 to 198 | 144 to 184 |
-| CPU time of one trim run (s), 8 runs side by side | 106 to 217 | 122 to 299 | 106 to 178 |
+| CPU time of one top run (s), 8 runs side by side | 157 to 195 | 176 to 252, and 640 for sample 1 | 155 to 200 |
+| CPU time of one trim run (s), 8 runs side by side | 127 to 233 | 176 to 304, and 660 for sample 1 | 113 to 213 |
+
+The crossings of supply and passives (`make crossings`, nominal) are in doc/design_notes.md
+(Crossings); every row that they touch is met there.
 
 ## Sign-off
 

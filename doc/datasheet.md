@@ -46,19 +46,21 @@ code off the balance in some samples (see Characteristics).
 
 ## Characteristics
 
-The figures come from the sign-off run that the README names (schematic netlists, noise injected
+The figures come from the run that the README names (schematic netlists, noise injected
 from `.noise` at the balanced point, so noise and ones-fraction figures are estimates). Ranges cover
-the nominal run and the mismatch samples at each corner that gave a value.
+the nominal run and the 20 mismatch samples at each corner.
 
 | Characteristic | tt (1.2 V, 27 C) | ss_cold (1.0 V, -40 C) | ff_hot (1.32 V, 105 C) |
 |---|---|---|---|
-| Calibration, cycles from reset release | 107 to 118 | 108 to 116 | 108 to 116 |
-| Worst resolve time over 100 bits, release to 10% of the rails (ns) | 0.89 to 1.22 | 2.0 to 3.0 | 0.75 to 1.19 |
-| Supply power of the analog blocks after calibration (uW) | 9.2 to 10.6 | 3.8 to 4.4 | 16.3 to 18.6 |
+| Calibration, cycles from reset release | 107 to 116 | 107 to 125 | 107 to 125 |
+| Worst resolve time over 100 bits, release to 10% of the rails (ns) | 0.95 to 1.28 | 1.9 to 3.1 | 0.80 to 1.02 |
+| Supply power of the analog blocks after calibration (uW) | 9.2 to 10.6 | 3.8 to 4.5 | 16.3 to 18.5 |
 | Core noise sigma_n (mV, estimate, nominal) | 0.94 | 0.87 | 1.09 |
 | Trim LSB / sigma_n | 0.172 to 0.189 | 0.151 to 0.193 | 0.175 to 0.186 |
-| Imbalance left at the held code (sigma_n) | 0.02 to 0.70 | 0.01 to 3.2 | 0.01 to 0.38 |
+| Imbalance left at the held code (sigma_n) | 0.006 to 0.68 | 0.006 to 1.85 | 0.006 to 0.38 |
+| Flip shift after a 1 and after a 0, trim bench (sigma_n) | 0.010 to 0.034 | 0.004 to 0.211 | 0.039 to 0.085 |
 
 The imbalance after calibration exceeds the specification's 0.4 sigma_n in some mismatch samples
-at tt and ss_cold, because the bias drifts after reset. `signoff/pending` lists this and every
+at tt and ss_cold, because the bias drifts after reset and, at ss_cold, for a second cause not found
+yet. The flip shift exceeds the project's 0.2 sigma_n in one sample at ss_cold. `signoff/pending` lists this and every
 other open item. The power figure does not include the calibration logic.

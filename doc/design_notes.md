@@ -593,28 +593,44 @@ bits) are information only (doc/design_review.rst, R12).
 
 ## Benchmark figures
 
-The figures below come from one sign-off run of the static bank with the replica-precharged bias
-(`signoff run signoff/orcite.toml -j 8`, schematic netlists, 8 runs side by side on the 8 cores,
-so each run is slower than alone; scratch simulations shared the machine for part of the run). It
-took 2716 s for its 126 bench runs and 187 s for the planted fault.
+The figures below come from `.ci/run` on a clean clone (empty HOME, system PATH) of the tree that
+fails a deck on ngspice's transient operating point, lists the clock edges and puts the step grid
+through the searches, with the replica-precharged bias (schematic netlists, 8 runs side by side on
+the 8 cores; scratch transients of `orcite_bias` alone shared the machine for part of the run). It
+took 4052 s in all: 3755 s for the 126 bench runs and 279 s for the planted fault. It ended with
+SIGNOFF FAIL, because the memory row at ss_cold sample 12 (0.211) was not yet listed in
+`signoff/pending`; every run gave a value.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sigma_n at the balanced point (mV, estimate, nominal) | 0.943 | 0.865 | 1.087 |
+| sigma_n at the balanced point (mV, estimate, over the samples) | 0.941 to 0.947 | 0.865 to 0.869 | 1.083 to 1.092 |
 | offset / sigma_n over the samples | -15.1 to 12.8 | -17.1 to 11.6 | -12.8 to 12.5 |
 | LSB / sigma_n, nominal, over the samples | 0.172 to 0.189 | 0.151 to 0.193 | 0.175 to 0.186 |
-| Time points per cycle after release (top) | 120 to 125 | 108 to 112 | 127 to 133 |
-| CPU time of one top run (s) | 131 to 163 | 133 to 198 | 144 to 184 |
-| CPU time of one trim run (s) | 106 to 217 | 122 to 299 | 106 to 178 |
+| Time points per cycle after release (top) | 137 to 143 | 128 to 133 | 141 to 150 |
+| CPU time of one top run (s) | 184 to 248 | 214 to 306; 772 for sample 1 | 181 to 230 |
+| CPU time of one trim run (s) | 126 to 300 | 188 to 316; 748 for sample 1 | 124 to 237 |
 
-One top run took up to 198 CPU-seconds with 8 runs side by side, above the 150 that the CI budget
-allows it (`top_cpu` in `signoff/pending`). Three side by side, the nominal runs took 138 to
-152 s (`signoff sim signoff/orcite.toml top --corner tt,ss_cold,ff_hot --samples 0`), so the rise
-comes with sharing the machine; how much of it the scratch load caused was not measured. The sign-off took
-45 minutes with that load; the earlier CI run on a clean clone, with the first static bias, took
-1725 s in all.
-`.ci/run` on a clean clone of the present tree (empty HOME, system PATH) took 2224 s and failed:
-false DC points of the bias stopped ss_cold runs, and the planted fault's ss_cold run stopped too.
+One top run took 181 to 306 CPU-seconds with 8 runs side by side in that run, above the 150 that
+the CI budget allows it (`top_cpu` in `signoff/pending`). The step grid and the listed clock edges added points
+(109 to 127 per cycle before, 128 to 150 now), and the extra load of the scratch runs raised the
+rest; how much each took was not measured. The balanced point of ss_cold sample 1 needs gmin
+stepping at nearly every point of its forced sweeps, which takes about 11 minutes in both benches
+and makes that sample the longest run. The sign-off exceeds the 30-minute aim because 126 runs of
+2 to 5 CPU-minutes each share 8 cores, about 40 minutes at the least, and the two runs of sample 1
+end last. Earlier runs on a clean clone took 1725 s (first static bias) and 2224 s (replica bias,
+stopped at false DC points).
+
+The same `.ci/run` on a clean clone of the tree that lists the memory row again (the same benches
+and circuits, no other load on the machine) took 3485 s in all, 3181 s for the bench runs and
+285 s for the planted fault, and ended with SIGNOFF OPEN and exit 0. Every figure of its 126 runs
+equalled the run above; only the CPU times fell without the scratch load:
+
+| CPU time (s), 8 runs side by side | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| One top run | 157 to 195 | 176 to 252; 640 for sample 1 | 155 to 200 |
+| One trim run | 127 to 233 | 176 to 304; 660 for sample 1 | 113 to 213 |
+
+So one top run still takes up to 252 CPU-seconds (640 for ss_cold sample 1), above 150.
 
 ### Top run time
 
