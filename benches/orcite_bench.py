@@ -588,7 +588,7 @@ def cycle_tests(run, name, tests, force):
     # decision starts from millivolts and a long gear step damps it (ss_cold sample 16 stopped with
     # a step too small in the middle of one, after steps of a whole time constant)
     grid = [step_grid([((cycle + 0.5) * PERIOD, (cycle + 0.5) * PERIOD + GRID_LEAD + GRID_LENGTH_TAUS * tau)
-                       for cycle in range(cycles)], GRID_TAUS * tau)] if tau else []
+                       for cycle in range(cycles)], GRID_TAUS * tau)] if tau is not None else []
     lines = [
         "VSUP vdd 0 {vdd}",
         clock_source(0.0, cycles * PERIOD + 1e-9, run.vdd),

@@ -370,6 +370,3 @@ def test_step_grid_corners():
     assert all(first != second for first, second in zip(levels[1:], levels[2:]))
     with pytest.raises(ValueError):
         orcite_bench.step_grid([(1e-9, 2e-9)], 0.0)
-
-
-# Settling, power and residual

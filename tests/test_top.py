@@ -154,6 +154,8 @@ def test_noise_windows_follow_falling_edges():
     assert windows[1][0] - windows[0][0] == pytest.approx(top.PERIOD)
 
 
+# Settling, power and residual
+
 def test_settle_time_exponential():
     time_axis = numpy.linspace(0, 5e-6, 5001)
     values = 0.3 * (1 - numpy.exp(-time_axis / 200e-9))

@@ -743,3 +743,31 @@ def test_cycle_tests_on_a_run_without_bias_levels_fails(tmp_path):
     run.folder, run.vdd, run.bias_levels = tmp_path, 1.2, None
     with pytest.raises(RuntimeError, match="bias levels"):
         orcite_bench.cycle_tests(run, "probe", [Decision(0, 5)], 30e-9)
+
+
+def test_cycle_tests_on_a_run_without_time_constant_fails(tmp_path):
+    run = orcite_bench.Run.__new__(orcite_bench.Run)
+    run.folder, run.vdd, run.bias_levels, run.tau_bp = tmp_path, 1.2, (0.267, 0.54), None
+    with pytest.raises(RuntimeError, match="time constant"):
+        orcite_bench.cycle_tests(run, "probe", [Decision(0, 5)], 30e-9)
+
+
+def test_cycle_tests_grid_through_each_decision(tmp_path):
+    def write(run, name, body):
+        decisions = [(0, 6.0), (1, 1.0)]
+        write_ascii_raw(run.folder / f"{name}_0.raw", decision_waves(run.vdd, len(decisions), decisions))
+
+    run = FakeRun(tmp_path, write)
+    run.tau_bp = 0.2e-9
+    orcite_bench.cycle_tests(run, "probe", [Decision(0, 5)], 30e-9)
+    body = run.decks[0][1].replace("\n+", " ")
+    grid = body[body.index("VGRID step_grid 0 PWL("):]
+    times = [float(word) for word in grid[grid.index("(") + 1:grid.index(")")].split()[0::2]]
+    # Both cycles get breakpoints every 0.4 ns from the falling edge for 0.6 ns plus ten time constants
+    assert times[1:4] == pytest.approx([10e-9, 10.4e-9, 10.8e-9])
+    assert 30e-9 in [pytest.approx(t) for t in times]
+    assert max(times) == pytest.approx(30e-9 + 2.4e-9)
+    # A time constant that is not positive fails rather than leaving the grid out
+    run.tau_bp = 0.0
+    with pytest.raises(ValueError):
+        orcite_bench.cycle_tests(run, "probe", [Decision(0, 5)], 30e-9)
