@@ -9,11 +9,23 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 endif
 PYTHON ?= python3
 
-.PHONY: all test test-python signoff crossings clean
+.PHONY: all test test-python signoff crossings clean layout
 
-all: rtl
+all: rtl layout
 
 include rtl/rtl.mk
+
+# Draw the core, extract it with Magic through signoff, and merge its parallel units for simulation
+layout: build/extracted/orcite_core_merged.spice
+
+build/gds/orcite_core.gds: layout/orcite_core.py
+	$(PYTHON) layout/orcite_core.py
+
+build/extracted/orcite_core.spice: build/gds/orcite_core.gds spice/orcite_core.spice spice/orcite_trim.spice
+	signoff extract layout/extract.toml orcite_core
+
+build/extracted/orcite_core_merged.spice: build/extracted/orcite_core.spice layout/merge_units.py
+	$(PYTHON) layout/merge_units.py $< $@
 
 # Run the unit and logic tests
 test: rtl test-python test-rtl

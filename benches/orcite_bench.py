@@ -62,6 +62,10 @@ class Run:
         # Fixed per corner and sample, so a rerun draws the same noise
         return 1000 * self.seed + sum(map(ord, self.corner))
 
+    def bank_node(self, name):
+        """Path of a node of bank A: flat in an extracted core (xta_s0), hierarchical in the schematic (xta.s0)."""
+        return bank_node(self.netlist.read_text(), name)
+
     def includes(self):
         probe = self.folder / "orcite_analog_probe.spice"
         probe.write_text(probe_subcircuit())
@@ -93,6 +97,19 @@ def log_problems(text):
     return [line for line in text.splitlines()
             if re.search(r"^\s*(Error|ERROR|Fatal)\b|[Tt]imestep too small|simulation\(s\) aborted|"
                          r"Transient op started|doAnalyses: .*fail|cannot open|Unable to open", line)]
+
+
+def bank_node(netlist, name):
+    """Path from the bench's X1 to a node of orcite_core's bank A in the given netlist text."""
+    match = re.search(r"(?ims)^\.subckt\s+orcite_core\b(.*?)^\.ends\b", netlist)
+    if not match:
+        raise RuntimeError("the netlist holds no subcircuit orcite_core")
+    body = match.group(1)
+    if re.search(rf"\sxta_{re.escape(name)}(\s|$)", body, re.IGNORECASE):
+        return f"x1.xcore.xta_{name}"
+    if re.search(r"(?im)^xta\s", body):
+        return f"x1.xcore.xta.{name}"
+    raise RuntimeError(f"orcite_core has neither a node xta_{name} nor an instance xta")
 
 
 def probe_subcircuit():
@@ -391,7 +408,7 @@ def recovery(run, balance):
         "VRST rst_n 0 {vdd}",
         *[f"VT{k} {port} 0 {{vdd*{1 if port.startswith('ta') else 0}}}" for k, port in enumerate(trim_ports().split())],
         f"X1 vdd 0 clk rst_n {trim_ports()} bit out_a out_b orcite_analog_probe",
-        *[f"IS{k} 0 x1.xcore.xta.s{k} dc 0 ac 0" for k in range(BIT_COUNT)],
+        *[f"IS{k} 0 {run.bank_node(f's{k}')} dc 0 ac 0" for k in range(BIT_COUNT)],
         NODE_TIES,
         ".control",
         "set num_threads=1",
@@ -399,7 +416,7 @@ def recovery(run, balance):
     ]
     for k in range(BIT_COUNT):
         lines += [f"alter @IS{k}[acmag] = 1", f"ac dec 20 1e5 {NOISE_BAND[1]:g}",
-                  f"let source_{k} = mag(v(x1.xcore.xta.s{k}))", f"wrdata recovery_{k}.txt source_{k}",
+                  f"let source_{k} = mag(v({run.bank_node(f's{k}')}))", f"wrdata recovery_{k}.txt source_{k}",
                   f"alter @IS{k}[acmag] = 0"]
     lines.append(".endc")
     run.simulate("recovery", "\n".join(lines))

@@ -20,12 +20,15 @@ XMRB out_b pre_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps
 * Two fingers of 1 um: its drop stays small against the pair's overdrive
 XMF tail foot VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 
+* Dummy units
+* The source array holds fourteen more 0.4 x 8 um units on the shared vbias
+* gate sheet, with drain and source at VSS. One ends each column, so that every
+* unit sees the same neighbours, and the rest sit between the low bits' rows
+* to keep their drain jogs apart.
+XMDU VSS vbias VSS VSS sg13_lv_nmos w=5.6u l=8u ng=14 as=1.184p ad=1.064p ps=12.32u pd=10.92u
+
 * Trim banks
 XTA VDD VSS out_a vbias vcasc trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_a6 trim_a7 orcite_trim
 XTB VDD VSS out_b vbias vcasc trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 trim_b6 trim_b7 orcite_trim
 
-* Estimated wire loads
-* Short metal1 and metal2 runs inside the drawn cell; removed once it is extracted
-CWA out_a VSS 1f
-CWB out_b VSS 1f
 .ends orcite_core

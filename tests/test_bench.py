@@ -370,3 +370,18 @@ def test_step_grid_corners():
     assert all(first != second for first, second in zip(levels[1:], levels[2:]))
     with pytest.raises(ValueError):
         orcite_bench.step_grid([(1e-9, 2e-9)], 0.0)
+
+
+# Bank nodes in the schematic and in the extracted core
+def test_bank_node_follows_the_netlist():
+    extracted = ".subckt orcite_core VDD VSS\nX1 VSS vbias xta_s6 VSS sg13_lv_nmos w=1u l=8u\n.ends orcite_core\n"
+    schematic = ".subckt orcite_core VDD VSS\nXTA VDD VSS out_a vbias orcite_trim\n.ends orcite_core\n"
+    assert orcite_bench.bank_node(extracted, "s6") == "x1.xcore.xta_s6"
+    assert orcite_bench.bank_node(schematic, "s6") == "x1.xcore.xta.s6"
+
+
+def test_bank_node_without_the_core_or_the_node_fails():
+    with pytest.raises(RuntimeError, match="no subcircuit"):
+        orcite_bench.bank_node(".subckt other a\n.ends other\n", "s0")
+    with pytest.raises(RuntimeError, match="neither"):
+        orcite_bench.bank_node(".subckt orcite_core a\nX1 a b c d sg13_lv_nmos w=1u l=1u\n.ends orcite_core\n", "s0")
