@@ -39,7 +39,7 @@ def say(text):
 class Run:
     """The conditions that signoff hands a command bench, read from its environment."""
 
-    def __init__(self):
+    def __init__(self, probe=None):
         missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
                    if not os.environ.get(name)]
         if missing:
@@ -53,6 +53,8 @@ class Run:
         self.cpu_seconds = 0.0
         # vbias and vcasc at the balanced point, set by balanced_point
         self.bias_levels = None
+        # Text of the subcircuit orcite_analog_probe that every deck instantiates; None takes orcite_analog's
+        self.probe = probe
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SystemExit(f"missing {path}")
@@ -64,7 +66,7 @@ class Run:
 
     def includes(self):
         probe = self.folder / "orcite_analog_probe.spice"
-        probe.write_text(probe_subcircuit())
+        probe.write_text(probe_subcircuit() if self.probe is None else self.probe)
         return "\n".join([f'.include "{self.header}"', f'.include "{self.netlist}"', f'.include "{probe}"'])
 
     def simulate(self, name, body):

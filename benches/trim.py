@@ -49,6 +49,40 @@ def worst_ratio(ratios):
     return max(ratios, key=lambda ratio: max(ratio, 1 / ratio))
 
 
+def decision_lsb(run, balance, static=False):
+    """Decision LSB in V from windowed flip currents about DECISION_SPAN codes either side of the predicted flip.
+
+    With static, the static currents of the current check are searched at the same codes in the same
+    runs, after the windowed ones of each code. Returns (decision LSB, (code_high, code_low), flip
+    currents in the order windowed high, windowed low, then static high, static low).
+    """
+    unit = balance["unit_current"]
+    predicted = balance["predicted_flip"]
+    code_high, code_low = span_codes(predicted, DECISION_SPAN)
+    requests = [FlipRequest(0, code_high), FlipRequest(0, code_low)]
+    if static:
+        requests += [FlipRequest(0, code_high, True), FlipRequest(0, code_low, True)]
+    guesses, spreads = [], []
+    for request in requests:
+        nominal = (predicted - request.code) * unit
+        guesses.append(nominal)
+        spreads.append([nominal * (factor - 1) for factor in GUESS_FACTORS])
+    found = orcite_bench.flip_currents(run, requests, guesses, spreads, balance["tau"] * 1e9, "decision", 2 * unit,
+                                       PRESET_UNITS * unit)
+    decision = lsb_between(balance, code_high, found[0], code_low, found[1])
+    if not decision > 0:
+        raise RuntimeError(f"the decision LSB is {decision:.4g} V: test currents and codes disagree in sign")
+    return decision, (code_high, code_low), found
+
+
+def lsb_over_noise(balance, decision):
+    """The larger of the nominal and the decision LSB, over sigma_n."""
+    nominal, sigma = balance["lsb"], balance["sigma_n"]
+    if not (nominal > 0 and decision > 0 and sigma > 0):
+        raise ValueError(f"nominal LSB {nominal}, decision LSB {decision} and sigma_n {sigma} must be positive")
+    return max(nominal, decision) / sigma
+
+
 def main():
     run = orcite_bench.Run()
 
@@ -71,18 +105,7 @@ def main():
     # Flip currents about 100 codes either side of the predicted flip, windowed and static
     predicted = balance["predicted_flip"]
     say(f"trim: decision LSB around predicted code {predicted:.1f}")
-    code_high, code_low = span_codes(predicted, DECISION_SPAN)
-    requests = [FlipRequest(0, code_high), FlipRequest(0, code_low),
-                FlipRequest(0, code_high, True), FlipRequest(0, code_low, True)]
-    guesses, spreads = [], []
-    for request in requests:
-        nominal = (predicted - request.code) * unit
-        guesses.append(nominal)
-        spreads.append([nominal * (factor - 1) for factor in GUESS_FACTORS])
-    found = orcite_bench.flip_currents(run, requests, guesses, spreads, tau_guess, "decision", 2 * unit, force)
-    decision = lsb_between(balance, code_high, found[0], code_low, found[1])
-    if not decision > 0:
-        raise RuntimeError(f"the decision LSB is {decision:.4g} V: test currents and codes disagree in sign")
+    decision, (code_high, code_low), found = decision_lsb(run, balance, static=True)
     code_unit = (found[1] - found[0]) / (code_high - code_low)
     estimate = code_high + found[0] / code_unit
 
@@ -116,13 +139,12 @@ def main():
     carry = lsb_between(balance, 128, local_found[2 + 2 * 3], 127, local_found[2 + 2 * 2]) / decision
 
     # Report
-    lsb = max(balance["lsb"], decision)
     ratios = [current_ratio(found[2 + index], code, flip, unit) for index, code in enumerate((code_high, code_low))]
     print(f"decision_lsb_mv = {decision * 1e3:.6g}")
     print(f"decision_over_nominal = {decision / balance['lsb']:.6g}")
     print(f"local_lsb_over_noise = {local / sigma:.6g}")
     print(f"nominal_lsb_over_noise = {balance['lsb_over_noise']:.6g}")
-    print(f"lsb_over_noise = {lsb / sigma:.6g}")
+    print(f"lsb_over_noise = {lsb_over_noise(balance, decision):.6g}")
     print(f"current_check = {worst_ratio(ratios):.6g}")
     print(f"flip_after_one = {flips[1]:.6g}")
     print(f"flip_after_zero = {flips[0]:.6g}")

@@ -86,6 +86,15 @@ The project needs the `signoff` command, which judges the benches, corners and l
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, each row with its reason.
 
+`signoff/orcite_core.toml` is the configuration of the drawn core, of kind analog. Its one row,
+`core_lsb`, holds the trim LSB over the core noise sigma of the extracted `orcite_core` at every corner.
+The core bench (`benches/core.py`) measures it as the trim bench does, on the core alone: bench sources
+replace `orcite_clkbuf` and `orcite_bias` with their edges, levels and output resistance at each corner,
+and `orcite_latch` loads the core nodes. The core is not drawn yet, so the configuration has no layout
+and the bench runs on the schematic, where it gives 0.179 at tt, 0.168 at ss_cold and 0.180 at ff_hot
+(`signoff sim signoff/orcite_core.toml core --corner CORNER --samples 0`). doc/design_notes.md (Core
+bench) compares it with the trim bench.
+
 ## Use
 
 You need ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Verilator,

@@ -504,6 +504,33 @@ back to the flip. The averaging window opens at the first change of direction an
 walk. Fix: the static bank and its bias bring the nominal LSB to 0.168 to 0.180 sigma_n at the three
 corners, and the nominal top run at tt then holds code 0 ("Trim bias figures" and the README's table).
 
+### Repeat time of a PWL source
+
+The first phase sources of the core bench repeated their waveform from half a period with `r=`,
+and ngspice stopped the balanced-point deck with "repeat start time value 1e-08 for pwl voltage
+source does not match any time point given". The repeat time must be one of the source's own points,
+so each phase source now holds a point at half a period.
+
+### Bias level that counted the core's load twice
+
+The core bench first drove vbias and vcasc from the levels that `orcite_bias` holds with the core on
+them, behind the bias's own output resistance. The core's load then flowed through that resistance
+a second time: at ff_hot vbias sat 64 uV and vcasc 0.16 mV below the bias's levels (scratch rerun of
+the run's level deck with the bench sources). Both levels now come from the open-circuit level, the
+loaded level plus the load current (read through a zero-volt source between `orcite_bias` and the
+core) times the output resistance, and the balanced point of the bench holds vbias at the bias's
+own level (`vbias_at_balance_mv`).
+
+### Phase edges late behind the bench source
+
+Each phase source of the core bench drives its pin through 1 kOhm, and with the pin's gate and wire
+load the edges at the pin came 3 to 6 ps later than the edges of `orcite_clkbuf` (ff_hot: pre_n
++3.1 ps, foot +6.4 ps, so the non-overlap gap grew from 67 to 70 ps). The bench now runs one cycle
+with its own sources, measures the lag of each edge's 50% crossing at the pin and moves that edge
+back by it, so the 50% crossings at the pins equal those of `orcite_clkbuf` (within 0.1 ps in a
+rerun at ff_hot, with the 10% and 90% crossings within 3.1 ps). `source_lag_ps` gives the largest lag
+that was removed.
+
 ## Trim bias figures
 
 The figures below come from the schematic of `orcite_bias` after the static bank of the second
@@ -590,6 +617,45 @@ so vbias is within 1% of its final value by then at three crossings, and 46 ns l
 wcs passives; vcasc is within 1% 68 to 301 ns after the release, the open row bias_settling. The
 decision LSB is below the nominal one at every crossing. The ones fractions (0.41 to 0.57 over 100
 bits) are information only (doc/design_review.rst, R12).
+
+## Core bench
+
+The core bench (`benches/core.py`, configuration `signoff/orcite_core.toml`) holds `orcite_core`
+alone and gives the figure of the drawn core's row `core_lsb`: the larger of the nominal and the
+decision LSB over sigma_n, as the trim bench defines it. Its decks instantiate the same probe
+subcircuit as the trim bench, in which bench sources take the place of `orcite_clkbuf` and
+`orcite_bias`:
+
+| Net | Bench source | Taken at each corner from |
+|---|---|---|
+| pre_n, foot | PWL through 1 kOhm, at the release level at DC | One clock cycle of `orcite_analog` at code 0: the 10, 50 and 90% crossings after each clock edge, then moved by the lag at the pin |
+| vbias, vcasc | DC level through the bias's output resistance, with the bias's own decoupling (eight MIM capacitors on vbias, the MOS capacitor on vcasc) | Operating point of `orcite_analog` at code 0: the open-circuit level and the output resistance at 1 Hz |
+| out_a, out_b | The `orcite_latch` cell itself as the load, with the estimated wire loads between the blocks | |
+
+`orcite_bias`, `orcite_clkbuf` and `orcite_latch` are read from `spice/` only when the configuration's
+netlist lacks them. When the core is drawn, the same bench runs on the extracted core, and the clock
+edges are then measured with the extracted core as the buffer's load.
+
+The figures below come from the schematic (`signoff sim signoff/orcite_core.toml core --corner
+CORNER --samples 0`, at most two runs side by side) and the trim bench run once at tt (`signoff sim
+signoff/orcite.toml trim --corner tt --samples 0`).
+
+| Figure | core, tt | trim, tt | core, ss_cold | core, ff_hot |
+|---|---|---|---|---|
+| lsb_over_noise | 0.17916 | 0.17917 | 0.16798 | 0.17963 |
+| nominal_lsb_over_noise | 0.17916 | 0.17917 | 0.16798 | 0.17963 |
+| decision_lsb_mv | 0.14471 | 0.14437 | 0.12274 | 0.16666 |
+| sigma_n_mv (estimate) | 0.94348 | 0.94348 | 0.86517 | 1.0874 |
+| unit_current_na | 23.66 | | 5.874 | 37.52 |
+| vbias_mv, vcasc_mv | 217.0, 522.9 | | 267.1, 547.6 | 138.3, 418.3 |
+| vbias_source_kohm, vcasc_source_kohm | 41.2, 68.6 | | 102.8, 172.7 | 35.5, 58.6 |
+| release_gap_ps | 94.4 | | 204.4 | 67.0 |
+| CPU time (s) | 26.1 | 165 | 38 | 32.5 |
+
+At tt the core bench's `lsb_over_noise` lies 0.006% below the trim bench's and its decision LSB 0.24%
+above it. The decision LSB is about 15% below the nominal one at every corner, so the figure is the
+nominal LSB. The bench costs about a fifth of a trim run because it leaves out the flip search, the
+memory and the current check, and only its first deck carries `orcite_bias`.
 
 ## Benchmark figures
 
