@@ -242,6 +242,10 @@ def balanced_point(run):
         "print bp_diff",
         "let bias_noise = v(x1.vbias)",
         "print bias_noise",
+        "let bp_common = (v(out_a)+v(out_b))/2",
+        "print bp_common",
+        "let bp_tail = v(x1.xcore.tail)",
+        "print bp_tail",
         f"ac dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}",
         "let transfer = mag(v(out_a)-v(out_b))",
         "wrdata transfer.txt transfer",
@@ -252,7 +256,8 @@ def balanced_point(run):
         ".endc",
     ]
     text = run.simulate("noise", "\n".join(lines))
-    found = measure.figures(text, ["bp_diff", "sigma_total", "bias_noise"])
+    found = measure.figures(text, ["bp_diff", "sigma_total", "bias_noise", "bp_common", "bp_tail"])
+    result["common"], result["tail"] = found["bp_common"], found["bp_tail"]
     check_bias_level({"bias_noise": found["bias_noise"]}, result["bias_levels"][0], "the noise operating point")
     if abs(found["bp_diff"] - v_eq) > 2e-3:
         raise RuntimeError(f"the operating point left the balanced point: {found['bp_diff']:.4g} V against {v_eq:.4g} V")
@@ -484,6 +489,63 @@ class Outcome(NamedTuple):
     test: Test
     bit: int
     resolve_ns: float
+
+
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_value(text):
+    """A SPICE number with its scale factor (1.5e-15, 2f, 3meg); units after the factor are ignored."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-zA-Z]*", text.strip().lower())
+    if not match:
+        raise ValueError(f"cannot read the SPICE number {text!r}")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2) or "", 1.0)
+
+
+def node_capacitance(netlist, cell, node):
+    """Sum in F of the capacitors on a node inside a subcircuit of the netlist text; None where it has none."""
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\b(.*?)^\.ends\b", netlist)
+    if not match:
+        raise RuntimeError(f"the netlist holds no subcircuit {cell}")
+    total, found = 0.0, False
+    for line in match.group(1).splitlines():
+        fields = line.split()
+        if len(fields) >= 4 and fields[0][0] in "Cc" and node in (fields[1], fields[2]):
+            total += spice_value(fields[3])
+            found = True
+    return total if found else None
+
+
+def pair_gate_capacitance(run, balance):
+    """Gate capacitance in F of the pair devices whose gates are on out_a, alone at the balanced point's levels."""
+    sizes = {}
+    for line in (ROOT / "spice" / "orcite_core.spice").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] in ("XMNB", "XMPB"):
+            sizes[fields[0]] = " ".join(fields[5:])
+    if set(sizes) != {"XMNB", "XMPB"}:
+        raise RuntimeError("spice/orcite_core.spice holds no pair devices XMNB and XMPB")
+    common, tail = balance["common"], balance["tail"]
+    lines = [
+        "VSUP vdd 0 {vdd}",
+        f"VG g 0 dc {common:.9g} ac 1",
+        f"VDN dn 0 {common:.9g}",
+        f"VSN sn 0 {tail:.9g}",
+        f"XN dn g sn 0 sg13_lv_nmos {sizes['XMNB']}",
+        f"VDP dp 0 {common:.9g}",
+        f"XP dp g vdd vdd sg13_lv_pmos {sizes['XMPB']}",
+        ".control",
+        "set num_threads=1",
+        "ac lin 1 1e8 1e8",
+        "let gate_cap = -imag(i(VG))/(2*pi*1e8)",
+        "print gate_cap",
+        ".endc",
+    ]
+    text = run.simulate("pair_gate", "\n".join(lines))
+    capacitance = measure.figures(text, ["gate_cap"])["gate_cap"]
+    if not capacitance > 0:
+        raise RuntimeError(f"the pair's gate capacitance came out as {capacitance:.4g} F")
+    return capacitance
 
 
 def dc_equivalent(balance, current):

@@ -94,6 +94,16 @@ def main():
     tau_guess = balance["tau"] * 1e9
     force = PRESET_UNITS * unit
 
+    # Extracted capacitance on out_a against the pair's gate capacitance
+    wiring = orcite_bench.node_capacitance(run.netlist.read_text(), "orcite_core", "out_a")
+    if wiring is None:
+        say("trim: orcite_core holds no capacitors on out_a, so no extracted capacitance is printed")
+    else:
+        gate = orcite_bench.pair_gate_capacitance(run, balance)
+        print(f"out_a_extracted_ff = {wiring * 1e15:.6g}")
+        print(f"pair_gate_ff = {gate * 1e15:.6g}")
+        print(f"out_a_extracted_over_pair_gate = {wiring / gate:.6g}")
+
     # Recovery of the enabled bits' sources
     taus = orcite_bench.recovery(run, balance)
     hold = PERIOD / 2

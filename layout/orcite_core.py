@@ -315,8 +315,8 @@ class Array:
             d.stack("Metal1", "Metal4", start, y)
             d.rect("Metal4", trunk - 190, y - 100, start, y + 100)
             d.via("Metal3", trunk, y)
-            return self.jogs.setdefault(net, []).append(y)
-        d.rect("Via2", trunk - 95, y - 95, trunk + 95, y + 95)
+        if side == "left" or direction > 0:
+            d.rect("Via2", trunk - 95, y - 95, trunk + 95, y + 95)
         self.jogs.setdefault(net, []).append(y)
 
     def tie_drain(self, side, drain, y, x):
@@ -691,7 +691,12 @@ def main():
     d.layout.write(str(out))
     print(f"wrote {out}")
     picture(out, ROOT / "doc" / "orcite_core_layout.png")
-    return 0
+
+    # Measure LU.b and the wide-metal spacing on the written GDS
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    import rules
+
+    return rules.main(["rules.py", str(out), "orcite_core"])
 
 
 def picture(gds, png):

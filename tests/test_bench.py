@@ -385,3 +385,35 @@ def test_bank_node_without_the_core_or_the_node_fails():
         orcite_bench.bank_node(".subckt other a\n.ends other\n", "s0")
     with pytest.raises(RuntimeError, match="neither"):
         orcite_bench.bank_node(".subckt orcite_core a\nX1 a b c d sg13_lv_nmos w=1u l=1u\n.ends orcite_core\n", "s0")
+
+
+# Extracted capacitance on a node
+NETLIST_WITH_CAPS = """.subckt orcite_core out_a out_b VSS
+Cw1 out_a out_b 1.5f
+Cw2 VSS out_a 2.5e-15
+Cw3 out_b VSS 9f
+.ends orcite_core
+.subckt other out_a
+C1 out_a 0 1p
+.ends other
+"""
+
+
+def test_node_capacitance_sums_the_core_capacitors_on_the_node():
+    assert orcite_bench.node_capacitance(NETLIST_WITH_CAPS, "orcite_core", "out_a") == pytest.approx(4e-15)
+    assert orcite_bench.node_capacitance(NETLIST_WITH_CAPS, "orcite_core", "out_b") == pytest.approx(10.5e-15)
+
+
+def test_node_capacitance_of_a_schematic_core_is_none_and_a_missing_core_fails():
+    assert orcite_bench.node_capacitance(".subckt orcite_core a\nXM a b c d m\n.ends\n", "orcite_core", "a") is None
+    with pytest.raises(RuntimeError, match="no subcircuit"):
+        orcite_bench.node_capacitance(NETLIST_WITH_CAPS, "orcite_bias", "out_a")
+
+
+def test_spice_value_reads_scale_factors_and_refuses_garbage():
+    assert orcite_bench.spice_value("2f") == pytest.approx(2e-15)
+    assert orcite_bench.spice_value("3meg") == pytest.approx(3e6)
+    assert orcite_bench.spice_value("1.5e-15") == pytest.approx(1.5e-15)
+    assert orcite_bench.spice_value("0.4u") == pytest.approx(0.4e-6)
+    with pytest.raises(ValueError):
+        orcite_bench.spice_value("f2")

@@ -220,6 +220,9 @@ class FakeRun:
         self.writer(self, name, body)
         return ""
 
+    def bank_node(self, name):
+        return f"x1.xcore.xta.{name}"
+
 
 def single_pole_files(corners):
     def write(run, name, body):
