@@ -348,6 +348,8 @@ def summarise(result):
         "current_psd": result["current_psd"],
         "conductance": result["zero"][2],
         "tau": result.get("tau"),
+        "common": result.get("common"),
+        "tail": result.get("tail"),
     }
 
 

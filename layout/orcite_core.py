@@ -387,125 +387,151 @@ def cascode_row(p, array, bank, bit, y):
     return gate_x, gate_y
 
 
+def pair_half(p, array, y, own, other):
+    """The left half of the pair block, drawn for out_a; the right half is its mirror image for out_b.
+
+    Each half holds one A device in the upper NMOS row and one B device in the lower, so the rows read
+    A B over B A about the centre, and every wire of out_a is the mirror image of one of out_b.
+    Returns the heights that the shared rails and lines need.
+    """
+    c = array.centre
+    n2 = y                 # lower NMOS row, gates below
+    n1 = y + 810           # upper NMOS row, gates above; the tail rail lies between them
+    p1 = n1 + 4800         # lower PMOS row, gates below
+    p2 = p1 + 1900         # upper PMOS row, gates above; the VDD rail and its tap lie between them
+    tail = (n2 + 250, n2 + 560)
+    vdd = (p1 + 600, p1 + 1300)
+    own_x, other_x = c - 1500, c - 500     # vertical Metal2 lines of this side's node and the other's
+    left = c - 3240
+
+    def to_own(x, level):
+        p.via("Metal1", x, level)
+        p.rect("Metal2", x - 190, level - 190, own_x + 100, level + 190)
+
+    def to_other(x, level):
+        p.stack("Metal1", "Metal3", x, level)
+        p.rect("Metal3", x - 190, level - 100, other_x + 190, level + 100)
+        p.via("Metal2", other_x, level)
+
+    def gate_point(mos):
+        x = Mos.centre(mos.contacts[0])[0] + 80
+        bar = mos.bar
+        p.rect("Metal1", min(bar.left, x - 155), bar.bottom, max(bar.right, x + 155), bar.top)
+        return x, (bar.bottom + bar.top) // 2
+
+    def dummy(mos, rail, up):
+        source, drain = mos.contacts
+        for box in (source, drain):
+            p.rect("Metal1", box.left, min(box.top, rail[0]) if up else rail[1], box.right,
+                   rail[0] if up else box.bottom)
+        bar = mos.bar
+        p.rect("Metal1", min(bar.left, source.left), bar.bottom, max(bar.right, source.right), bar.top)
+        p.rect("Metal1", source.left, min(source.bottom, bar.top), source.right, max(source.top, bar.bottom))
+
+    # NMOS rows: A over B, dummies outside
+    a = Mos(p, "nmos", "0.5u", "0.3u", 1, left + 60, n1)
+    b = Mos(p, "nmos", "0.5u", "0.3u", 1, left + 60, n2, gate="bottom")
+    for mos, up in ((a, False), (b, True)):
+        source = mos.contacts[0]
+        if up:
+            p.rect("Metal1", source.left, source.top, source.right, tail[0])
+        else:
+            p.rect("Metal1", source.left, tail[1], source.right, source.bottom)
+    to_own(Mos.centre(a.contacts[1])[0], Mos.centre(a.contacts[1])[1])
+    to_other(*gate_point(a))
+    to_other(Mos.centre(b.contacts[1])[0], Mos.centre(b.contacts[1])[1])
+    to_own(*gate_point(b))
+    dummy(Mos(p, "nmos", "0.5u", "0.3u", 1, c - 4500, n1), tail, False)
+    dummy(Mos(p, "nmos", "0.5u", "0.3u", 1, c - 4500, n2, gate="bottom"), tail, True)
+
+    # Half of the footer, sources out to the substrate tie
+    foot = Mos(p, "nmos", "1u", "0.13u", 1, c - 5900, n2, gate="bottom")
+    source, drain = foot.contacts
+    p.rect("Metal1", drain.left, drain.top, drain.right, tail[0])
+    source_x, source_y = Mos.centre(source)
+    p.via("Metal1", source_x, source_y)
+    p.rect("Metal2", array.tie_left + TIE // 2 - 190, source_y - 190, source_x + 190, source_y + 190)
+    p.via("Metal1", array.tie_left + TIE // 2, source_y)
+    foot_x, foot_y = gate_point(foot)
+    p.stack("Metal1", "Metal4", foot_x, foot_y)
+    p.rect("Metal4", foot_x - 190, foot_y - 100, c, foot_y + 100)
+    p.rect("Metal1", c - 5900 + 70, tail[0], c, tail[1])
+
+    # PMOS rows: A over B as in the NMOS rows, precharge and dummies outside
+    pa = Mos(p, "pmos", "0.25u", "0.3u", 1, left, p1, gate="bottom")
+    pb = Mos(p, "pmos", "0.25u", "0.3u", 1, left, p2)
+    pre = Mos(p, "pmos", "0.3u", "0.13u", 1, c - 4500, p1, gate="bottom")
+    for mos, up in ((pa, True), (pre, True), (pb, False)):
+        source = mos.contacts[0]
+        if up:
+            p.rect("Metal1", source.left, source.top, source.right, vdd[0])
+        else:
+            p.rect("Metal1", source.left, vdd[1], source.right, source.bottom)
+    drain_x, drain_y = Mos.centre(pa.contacts[1])
+    to_own(drain_x, drain_y)
+    pre_x = Mos.centre(pre.contacts[1])[0]
+    p.via("Metal1", pre_x, drain_y)
+    p.rect("Metal2", pre_x - 190, drain_y - 190, drain_x, drain_y + 190)
+    to_other(*gate_point(pa))
+    to_other(*Mos.centre(pb.contacts[1]))
+    to_own(*gate_point(pb))
+    pre_gate_x = Mos.centre(pre.contacts[0])[0] - 80
+    bar = pre.bar
+    p.rect("Metal1", min(bar.left, pre_gate_x - 155), bar.bottom, bar.right, bar.top)
+    pre_y = (bar.bottom + bar.top) // 2
+    p.stack("Metal1", "Metal4", pre_gate_x, pre_y)
+    p.rect("Metal4", pre_gate_x - 190, pre_y - 100, c, pre_y + 100)
+    dummy(Mos(p, "pmos", "0.25u", "0.3u", 1, c - 5900, p1, gate="bottom"), vdd, True)
+    dummy(Mos(p, "pmos", "0.25u", "0.3u", 1, c - 4500, p2), vdd, False)
+
+    # VDD rail with its well tap, wells and implant
+    p.rect("Metal1", c - 5900, vdd[0], c, vdd[1])
+    p.rect("Activ", c - 5800, vdd[0] + 50, c, vdd[1] - 50)
+    for x in range(c - 5600, c - 200, 500):
+        p.rect("Cont", x, vdd[0] + 270, x + 160, vdd[0] + 430)
+    p.rect("NWell", c - 6300, p1 - 1000, c, p2 + 1300)
+    p.rect("pSD", c - 6080, p1 - 600, c, p1 + 300)
+    p.rect("pSD", c - 6080, p2 - 300, c, p2 + 600)
+
+    # This side's node line and the other's
+    low_own, high = n2 - 1300, p2 + 1000
+    p.rect("Metal2", own_x - 100, low_own, own_x + 100, high)
+    p.rect("Metal2", other_x - 100, n2 - 450, other_x + 100, p2 + 400)
+    return {"n1": n1, "n2": n2, "p1": p1, "p2": p2, "vdd": (vdd[0] + vdd[1]) // 2, "vdd_x": c - 5600,
+            "joint": n2 - 1000, "foot": (foot_x, foot_y), "pre": (pre_gate_x, pre_y), "top": high + 400}
+
+
 def pair_block(d, array, y):
-    """Cross-coupled pair ABBA with dummies, precharge, footer and the core node rails."""
+    """Cross-coupled pair, precharge and footer in two mirrored halves joined by crossed bridges."""
     c = array.centre
-    rail_b, rail_a = y + 1400, y + 1900    # out_b on Metal4, out_a on Metal2
-    tail = (y - 440, y - 260)
-    stubs = {"out_a": [], "out_b": []}    # (x, y) of Metal2 stubs bound for each rail
+    rows = pair_half(d, array, y, "out_a", "out_b")
+    pair_half(Mirror(d, c), array, y, "out_b", "out_a")
 
-    # NMOS pair, A B B A between dummies
-    roles = ["dummy", "a", "b", "b", "a", "dummy"]
-    for index, role in enumerate(roles):
-        left = c + (index - 3) * PAIR_PITCH + 260
-        mirror = index >= 3
-        mos = Mos(d, "nmos", "0.5u", "0.3u", 1, left, y, mirror=mirror)
-        source, drain = mos.contacts if not mirror else mos.contacts[::-1]
-        p_src, p_drn = Mos.centre(source), Mos.centre(drain)
-        d.rect("Metal1", source.left, tail[0], source.right, source.bottom)
-        bar = mos.bar
-        gate_x = p_src[0] - (680 if not mirror else -680)
-        if role == "dummy":
-            d.rect("Metal1", drain.left, tail[0], drain.right, drain.bottom)
-            d.rect("Metal1", min(bar.left, source.left), bar.bottom, max(bar.right, source.right), bar.top)
-            d.rect("Metal1", source.left, source.top, source.right, bar.bottom)
-            continue
-        gate_x = p_src[0] + (80 if not mirror else -80)
-        d.rect("Metal1", min(bar.left, gate_x - 145), bar.bottom, max(bar.right, gate_x + 145), bar.top)
-        gate_y = (bar.bottom + bar.top) // 2
-        d.via("Metal1", gate_x, gate_y)
-        d.via("Metal1", p_drn[0], p_drn[1])
-        own, other = ("out_a", "out_b") if role == "a" else ("out_b", "out_a")
-        stubs[own].append((p_drn[0], p_drn[1]))
-        stubs[other].append((gate_x, gate_y))
-    d.rect("Metal1", c - 3 * PAIR_PITCH + 260 + 70, tail[0], c + 5000 + 1250, tail[1])
-
-    # Footer, drain to the tail and both sources to the right VSS rail
-    foot = Mos(d, "nmos", "2u", "0.13u", 2, c + 5000, y)
-    s0, drain, s1 = foot.contacts
-    d.rect("Metal1", drain.left, tail[0], drain.right, drain.bottom)
-    vss_y = Mos.centre(s0)[1]
-    for box in (s0, s1):
-        d.via("Metal1", Mos.centre(box)[0], vss_y)
-    d.rect("Metal2", Mos.centre(s0)[0] - 145, vss_y - 100, array.tie_right + TIE // 2 + 145, vss_y + 100)
-    d.via("Metal1", array.tie_right + TIE // 2, vss_y)
-    d.label("Metal1", "foot", *Mos.centre(foot.bar))
-
-    # PMOS pair and precharge, gates facing the rails
-    top = rail_a + 1300
-    roles = ["dummy", "pre_a", "a", "b", "b", "a", "pre_b", "dummy"]
-    vdd = (top + 600, top + 780)
-    pre_gates = []
-    for index, role in enumerate(roles):
-        left = c + (index - 4) * PAIR_PITCH + 200
-        mirror = index >= 4
-        w, l = ("0.3u", "0.13u") if role.startswith("pre") else ("0.25u", "0.3u")
-        mos = Mos(d, "pmos", w, l, 1, left, top, gate="bottom", mirror=mirror)
-        source, drain = mos.contacts if not mirror else mos.contacts[::-1]
-        p_drn = Mos.centre(drain)
-        d.rect("Metal1", source.left, source.top, source.right, vdd[1])
-        bar = mos.bar
-        if role == "dummy":
-            d.rect("Metal1", drain.left, drain.top, drain.right, vdd[1])
-            d.rect("Metal1", min(bar.left, source.left), bar.bottom, max(bar.right, source.right), bar.top)
-            d.rect("Metal1", source.left, bar.top, source.right, source.bottom)
-            continue
-        outward = role.startswith("pre")
-        gate_x = Mos.centre(source)[0] + (80 if not mirror else -80) * (-1 if outward else 1)
-        d.rect("Metal1", min(bar.left, gate_x - 145), bar.bottom, max(bar.right, gate_x + 145), bar.top)
-        gate_y = (bar.bottom + bar.top) // 2
-        own = "out_a" if role in ("a", "pre_a") else "out_b"
-        d.via("Metal1", p_drn[0], p_drn[1])
-        stubs[own].append((p_drn[0], p_drn[1]))
-        if role.startswith("pre"):
-            pre_gates.append((gate_x, gate_y))
-            continue
-        d.via("Metal1", gate_x, gate_y)
-        stubs["out_b" if role == "a" else "out_a"].append((gate_x, gate_y))
-    d.rect("Metal1", c - 4 * PAIR_PITCH, vdd[0], c + 4 * PAIR_PITCH, vdd[1])
-    d.rect("pSD", c - 4 * PAIR_PITCH + 20, top - 575, c + 4 * PAIR_PITCH - 20, top + 275)
-    d.rect("NWell", c - 4 * PAIR_PITCH - 200, top - 1400, c + 4 * PAIR_PITCH + 200, vdd[1] + 1100)
-    d.rect("Activ", c - 4 * PAIR_PITCH + 100, vdd[1] + 150, c + 4 * PAIR_PITCH - 100, vdd[1] + 750)
-    for x in range(c - 4 * PAIR_PITCH + 300, c + 4 * PAIR_PITCH - 300, 500):
-        d.rect("Cont", x, vdd[1] + 370, x + 160, vdd[1] + 530)
-    d.rect("Metal1", c - 4 * PAIR_PITCH + 150, vdd[0], c + 4 * PAIR_PITCH - 150, vdd[1] + 700)
-    d.label("Metal1", "VDD", c, vdd[1] + 400)
-
-    # Precharge gates joined over the top on Metal3
-    pre_y = vdd[1] + 1500
-    for x, gy in pre_gates:
-        d.stack("Metal1", "Metal3", x, gy, across=False)
-        d.rect("Metal3", x - 100, gy, x + 100, pre_y + 100)
-    d.rect("Metal3", pre_gates[0][0] - 100, pre_y - 100, pre_gates[1][0] + 100, pre_y + 100)
-    d.label("Metal3", "pre_n", c, pre_y)
-
-    # Stubs to the rails: Metal2 to out_a, Metal4 to out_b
-    for x, sy in stubs["out_a"]:
-        d.rect("Metal2", x - 190, min(sy, rail_a), x + 190, max(sy, rail_a))
-    for x, sy in stubs["out_b"]:
-        d.stack("Metal2", "Metal4", x, sy, across=False)
-        d.rect("Metal4", x - 190, min(sy, rail_b), x + 190, max(sy, rail_b))
-    xs_a = [x for x, _ in stubs["out_a"]] + [c - 3300]
-    xs_b = [x for x, _ in stubs["out_b"]] + [c + 3300]
-    d.rect("Metal2", min(xs_a) - 100, rail_a - 100, max(xs_a) + 100, rail_a + 100)
-    d.rect("Metal4", min(xs_b) - 100, rail_b - 100, max(xs_b) + 100, rail_b + 100)
-    d.label("Metal2", "out_a", c - 3300, rail_a)
-    d.label("Metal4", "out_b", c + 3300, rail_b)
-    return {"rail_a": rail_a, "rail_b": rail_b, "top": pre_y + 400, "bottom": tail[0], "vdd": (vdd[0] + vdd[1]) // 2}
+    # Bridges: each node crosses once on Metal3 and once on Metal4, so both see the same wiring
+    base = rows["n1"] + 1650
+    for level, (start, end), layer in ((base, (c - 1500, c + 500), "Metal3"),
+                                       (base + 600, (c - 500, c + 1500), "Metal4"),
+                                       (base + 1200, (c - 500, c + 1500), "Metal3"),
+                                       (base + 1800, (c - 1500, c + 500), "Metal4")):
+        for x in (start, end):
+            d.stack("Metal2", layer, x, level)
+        d.rect(layer, start - 190, level - 100, end + 190, level + 100)
+    d.label("Metal2", "out_a", c - 1500, rows["n1"])
+    d.label("Metal2", "out_b", c + 1500, rows["n1"])
+    d.label("Metal4", "foot", c, rows["foot"][1])
+    d.label("Metal4", "pre_n", c, rows["pre"][1])
+    d.label("Metal1", "VDD", c, rows["vdd"])
+    return {"top": rows["top"], "vdd": rows["vdd"], "vdd_x": rows["vdd_x"], "joint": rows["joint"],
+            "bottom": rows["n2"] - 2000}
 
 
-def risers(d, array, low, jog, rails):
-    """Core node risers from the cascode rows, up the channel and over to the rails."""
+def risers(d, array, low, rails):
+    """Core node risers from the cascode rows up the channel to each node's line."""
     c = array.centre
-    for sign, rail, via_layer in ((-1, rails["rail_a"], "Metal2"), (1, rails["rail_b"], "Metal3")):
-        x = c + sign * 750
-        far = c + sign * 3300
-        d.rect("Metal3", x - 100, low - 200, x + 100, jog + 100)
-        d.rect("Metal3", min(x, far) - 100, jog - 100, max(x, far) + 100, jog + 100)
-        d.rect("Metal3", far - 100, jog - 100, far + 100, rail + 100)
-        d.via(via_layer, far, rail, across=False)
-        near = far + sign * 340
-        d.rect("Metal2" if sign < 0 else "Metal4", min(far, near) - 190, rail - 190, max(far, near) + 190, rail + 190)
+    for frame in (d, Mirror(d, c)):
+        frame.rect("Metal3", c - 850, low - 200, c - 650, rails["joint"] + 100)
+        frame.rect("Metal3", c - 1690, rails["joint"] - 190, c - 650, rails["joint"] + 190)
+        frame.via("Metal2", c - 1500, rails["joint"])
 
 
 # Trim bit inverters and cascode gate drivers of one bank
@@ -602,13 +628,13 @@ def main():
     out = ROOT / "build" / "gds" / "orcite_core.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
     d = Drawing("orcite_core")
+    print("layout: source array, band, pair and logic of orcite_core")
     trunks = [f"sa{bit}" for bit in reversed(range(BITS))] + [f"sb{bit}" for bit in range(BITS)]
 
     # Band rows above the lower half, whose top row ends at y = 0
     rows = {bit: 1500 + (BITS - 1 - bit) * BAND_ROW for bit in range(BITS)}
-    pair_y = rows[0] + BAND_ROW + 1200
-    probe = Array.__new__(Array)
-    layout_top = pair_y + 7000
+    pair_y = rows[0] + 3700
+    layout_top = pair_y + 10500
     array = Array(d, 0, layout_top + 1500, 0, trunks)
     mirror = Mirror(d, array.centre)
     gates = {"a": {}, "b": {}}
@@ -616,9 +642,9 @@ def main():
         gates["a"][bit] = cascode_row(d, array, "a", bit, y)
         gates["b"][bit] = cascode_row(mirror, array, "b", bit, y)
     rails = pair_block(d, array, pair_y)
-    risers(d, array, rows[BITS - 1] + 150, pair_y - 800, rails)
+    risers(d, array, rows[BITS - 1] + 150, rails)
     taps = {f"s{bank}{bit}": [y - 450] for bit, y in rows.items() for bank in "ab"}
-    array.draw_trunks(taps, (pair_y - 1800, rails["top"] + 500))
+    array.draw_trunks(taps, (pair_y - 2200, rails["top"] + 500))
 
     # Logic of bank a above the array, of bank b turned below it
     level = (layout_top + 1500) // 2
@@ -678,8 +704,8 @@ def main():
         d.rect("Metal2", riser[name] - 190, line_y - 100, 2 * c - riser[name] + 190, line_y + 100)
         d.stack("Metal2", "Metal5", riser[name], line_y)
         d.stack("Metal2", "Metal5", 2 * c - riser[name], line_y)
-    d.via("Metal1", c - 4 * PAIR_PITCH + 300, rails["vdd"])
-    d.rect("Metal2", c - 4 * PAIR_PITCH + 110, rails["vdd"], c - 4 * PAIR_PITCH + 490, band_lines["VDD"])
+    d.via("Metal1", rails["vdd_x"], rails["vdd"])
+    d.rect("Metal2", rails["vdd_x"] - 190, rails["vdd"], rails["vdd_x"] + 190, band_lines["VDD"])
     for bank, frame in (("a", d), ("b", turn)):
         block = blocks[bank]
         for name, rail, x in (("VDD", block["vdd"], riser["VDD"]), ("vcasc", block["vcasc"], 2 * c - riser["vcasc"])):
@@ -688,6 +714,8 @@ def main():
             line = band_lines[name] if bank == "a" else 2 * level - band_lines[name]
             frame.rect("Metal5", x - 200, line, x + 200, (rail[0] + rail[1]) // 2)
     d.label("Metal1", "vcasc", 2 * c - riser["vcasc"], sum(blocks["a"]["vcasc"]) // 2)
+
+    # Write the GDS and its picture
     d.layout.write(str(out))
     print(f"wrote {out}")
     picture(out, ROOT / "doc" / "orcite_core_layout.png")

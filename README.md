@@ -98,11 +98,17 @@ bench) compares it with the trim bench.
 ## Use
 
 You need ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Verilator,
-Python 3 with NumPy and pytest, the `signoff` command, and the IHP SG13G2 PDK under `$PDK_ROOT`.
-`.ci/run` installs NumPy and pytest into a virtual environment under build/venv and runs everything
-that CI runs.
+Magic, Python 3 with NumPy, pytest, psutil and the KLayout module, the `signoff` command, and the IHP
+SG13G2 PDK under `$PDK_ROOT`. `.ci/run` installs the Python packages into a virtual environment under
+build/venv and runs everything that CI runs.
 
-Build the logic for the benches and run the tests:
+`make` also draws the core (`make layout`): layout/orcite_core.py writes build/gds/orcite_core.gds from
+the kit's PCells, measures LU.b and the wide-metal spacing on it (layout/rules.py) and draws
+doc/orcite_core_layout.png; `signoff extract layout/extract.toml orcite_core` extracts it with Magic;
+layout/merge_units.py merges its parallel units into build/extracted/orcite_core_merged.spice, which
+every bench simulates in place of the schematic core.
+
+Build the logic and the core for the benches and run the tests:
 
 ```
 make

@@ -531,6 +531,66 @@ back by it, so the 50% crossings at the pins equal those of `orcite_clkbuf` (wit
 rerun at ff_hot, with the 10% and 90% crossings within 3.1 ps). `source_lag_ps` gives the largest lag
 that was removed.
 
+### Left and right jogs that crossed below the band
+In the first drawn core every group's drain jog ran on Metal2 from its column to its trunk. Above the
+band bank A's jogs come from the left and bank B's from the right, each to its own half of the spine.
+Below the band the banks swap sides, so a jog from the left column to a bank B trunk ran over a jog
+from the right column to a bank A trunk in the same row, and LVS found every source node of bank A
+shorted to bank B's. Below the band the right column's jogs now run on Metal4.
+
+### A vbias riser of no length
+LVS found the gate sheet of the lower left quadrant on a net of its own. The loop that joined the
+upper and lower vbias lines kept only the last line's height, so the Metal5 riser between them had no
+length. The riser now spans both recorded heights.
+
+### Dummy units that LVS kept
+The units at the columns' ends have drain and source at VSS, but their gates are on the shared vbias
+sheet, so LVS kept them as a device that the schematic lacked. They are real devices with a real gate
+load, so the schematic now holds them (XMDU) rather than the sheet being cut around them.
+
+### Recovery probe on a node that the extracted core does not have
+The trim bench's recovery deck drove and read x1.xcore.xta.s0, a node of the schematic's hierarchy.
+The extracted core is flat and names it xta_s0, so ngspice made a new floating node and the bench
+stopped with no pole in the noise band. The bench now takes the node's path from the netlist in use
+and fails when neither name is there.
+
+### Five hundred unit devices in the simulation
+Magic extracts every 0.4 x 8 um unit as a device of its own, 776 in all. A top run at tt with the
+schematic's sources split the same way took 626 CPU-seconds against 184 (scratch runs side by side),
+which would take the sign-off far past its time limit. The simulated netlist merges devices with the
+same model, length and terminals into one device of their summed width and fingers, as the kit's
+netgen set-up does, and keeps every extracted capacitor (layout/merge_units.py, 106 devices). The
+schematic also draws one mismatch sample for each bit's device, so the merge keeps the two views
+alike. Its limit is that a bit's units no longer draw their mismatch one by one.
+
+### Source nodes coupled through neighbouring jogs
+The first extraction gave bit 1's source node 11.8 fF, 5.4 fF of it to bit 2's node, and the trim
+bench at tt found bit 0 and bit 1 recovering with time constants of 7.6 ns against 0.56 ns in the
+schematic (recovery_memory_over_noise 0.32). The cause was the jogs of neighbouring groups in
+neighbouring rows, which run side by side across the spine. A dummy row now follows bit 0 and bit 1,
+every jog leaves from the middle row of its group, and each trunk spans only its jogs and its
+cascode's tap instead of the whole band. Bit 1's source node fell to 6.8 fF, and the time constants
+to 4.3 ns (bit 0) and 5.1 ns (bit 1), with recovery_memory_over_noise 0.17 at tt.
+
+### Core node capacitance far above its budget
+The plan keeps the capacitance that the bank, latch, precharge and wiring add to out_a below the
+pair's gate capacitance, because every femtofarad lowers sigma_n and so raises LSB/sigma_n and
+sigma_os/sigma_n together. The drawn core missed it by far:
+
+| Attempt | out_a extracted | nominal LSB/sigma_n at tt |
+|---|---|---|
+| schematic, 1 fF estimated | 1 fF | 0.179 |
+| 1. cascodes at the left edge, drain rails across to the channel | 16.2 fF | not run |
+| 2. cascodes ending at the channel | 10.7 fF | 0.254 |
+| 3. trunks only as long as their taps, wider channel, dummy rows between the low bits | 9.9 fF | 0.249 |
+
+Figures from Magic's extraction (signoff extract) and the trim bench at tt through signoff sim,
+nominal process, no mismatch. The remaining wiring is mostly inherent to the bank as drawn: 31
+cascode fingers of 0.5 um length per node need about 29 um of drain rail, the riser to the pair
+crosses the eight cascode rows, and the pair's own cross-coupled wiring gives 1.6 fF between out_a
+and out_b. Meeting the budget needs a bank with a smaller footprint at the node or a larger pair,
+which changes the bias and every transistor row, and is not done yet.
+
 ## Trim bias figures
 
 The figures below come from the schematic of `orcite_bias` after the static bank of the second
