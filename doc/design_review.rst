@@ -39,7 +39,8 @@ First review: the plan
      - One source per bit under cascodes at the core node, eight cascode drains whose capacitance
        does not depend on the code.
      - the project's row ``trim_monotonic`` (every code step moves the equilibrium the same way) and
-       its planted fault; the extracted capacitance figure waits for the drawn core
+       its planted fault; trim bench ``out_a_extracted_ff`` against ``pair_gate_ff`` on the drawn
+       core, which misses the budget by a factor of 3 to 4 (``signoff/pending``)
    * - R4
      - A NAND output latch loads the two core nodes differently after a 0 and after a 1, an offset of
        about 4 sigma that follows the last bit.
@@ -58,7 +59,9 @@ First review: the plan
      - high
      - One device per bit, noise samples no closer than the balanced point's pole needs, noise only
        after each release, and a run that stops 100 bits after calibration.
-     - ``top_cpu_s`` of each top run, recorded in the design notes
+     - ``top_cpu_s`` of each top run, recorded in the design notes; the drawn core's 780 unit
+       devices are merged back into one device per bit and bank for simulation
+       (``layout/merge_units.py``)
    * - R7
      - With tau = 0.5 ns a late bit among 2,000 is likely, and an unresolved bit could drop out.
      - medium

@@ -30,54 +30,35 @@ noise, then holds the code. A latch holds each resolved bit, and `rnd` delivers 
 A positive signed code enables bank A, which pulls `out_a` down harder, and `bit` = 1 means that `out_a`
 resolved high. `cal_code` and `ovr_code` are {side, magnitude}, where side 1 selects bank B.
 
+## Layout
+
+![orcite_core layout](doc/orcite_core_layout.png)
+
+orcite_core is drawn (53 x 220 um): the bank's 510 unit sources fill four quadrants about a central
+band, bank A in the upper left and lower right and bank B in the other two, each bit's units in a
+group whose place mirrors its other half through the centre. The band holds the 16 cascodes, and the
+pair, precharge and footer in two mirrored halves; each bank's bit inverters and cascode drivers sit
+at one end. The core passes the kit's KLayout DRC and LVS against spice/orcite_core.spice (signoff
+run signoff/orcite_core.toml), and LU.b and the wide-metal spacing in the project's own script
+(largest distance to a substrate tie 19.0 um). The other blocks are still schematics.
+
 ## Results
 
-Every figure below comes from the schematic netlists of the blocks (no block is drawn yet) with the
-calibration logic in ngspice through d_cosim. Noise in transient is injected from a `.noise` analysis
-at the balanced point, so every noise, entropy and ones-fraction figure is an estimate.
+Every figure below comes from the extracted core (Magic, capacitance only, with its parallel units
+merged) inside the schematic netlists of the other blocks, with the calibration logic in ngspice
+through d_cosim. Noise in transient is injected from a `.noise` analysis at the balanced point, so
+every noise and ones-fraction figure is an estimate. The run is `signoff run signoff/orcite.toml` on a
+clone of the present tree, the same commands that `.ci/run` runs: the benches `top` and `trim` at
+the nominal corner and 20 mismatch samples at tt, ss_cold and ff_hot (126 runs). Worst is over all
+63 runs of a bench.
 
-The run behind the table is `.ci/run` on a clean clone of the present tree (empty HOME, system
-PATH; it ended with SIGNOFF OPEN and exit 0 after 3485 s), whose `signoff run signoff/orcite.toml` covers the benches `top` and `trim` at the nominal
-corner and 20 mismatch samples at tt, ss_cold and ff_hot (126 runs, schematic, with the static bank
-and the replica-precharged bias). Every run gave a value. Worst is over all 63 runs of a bench.
+The drawn core does not yet meet the specification. Its wiring adds 13.8 fF to each core node,
+3.3 to 4 times the pair's gate capacitance that the plan allows, and its source nodes recover
+too slowly at ss_cold. doc/design_notes.md (Core node capacitance far above its budget, Source nodes
+too slow to recover at ss_cold) gives the causes and the attempts, and the schematic figures of the
+earlier runs are kept there for comparison.
 
-| Row | Limit | Worst | Status | Source |
-|---|---|---|---|---|
-| main_typ: ones fraction at tt | 0.3 to 0.7 | 0.59 | met | schematic, top at tt |
-| main_corners: ones fraction at every corner | 0.3 to 0.7 | 0.56 to 0.59 | met | schematic, top at each corner |
-| resolve: worst release to 10% of the rails, ss_cold | at most 8 ns | 3.13 ns (sample 10) | met | schematic, top at ss_cold, 20 samples |
-| cal_cycles: last change of the code | at most 150 | 125 (ss_cold sample 8) | met | schematic, top, 60 runs |
-| residual: flip current at the held code, in sigma_n | at most 0.4 | 1.85 (ss_cold sample 5); tt 0.68, ff_hot 0.38 | missed | schematic, top, 60 runs |
-| power at tt, analog blocks only | at most 60 uW | 9.2 uW | met | schematic, top at tt |
-| trim_lsb: larger of nominal and decision LSB over sigma_n | at most 0.2 | 0.193 (ss_cold sample 15) | met | schematic, trim, 60 runs |
-| trim_range: sigma of the flip code over 255 | at most 0.2 | 0.151 (ss_cold) | met | schematic, trim, 20 samples per corner |
-| memory (own row): flip shift after a 1 and a 0 | at most 0.2 sigma_n | 0.211 (ss_cold sample 12) | missed | schematic, trim, 60 runs |
-| trim_monotonic (own row): smallest equilibrium step | at least 0 | 0.877 LSB (tt) | met | schematic, trim, nominal corners |
-| entropy, model_flip, entropy_drift | | | not built | model |
-| logic_bench, logic_reset, flow rows | | | not built | logic |
-
-The residual misses in mismatch because vbias, precharged to a replica's level a few millivolts from
-the reference's own, drifts through the averaging window, and at ss_cold a second cause that is not
-found yet adds to it; doc/design_notes.md (Calibration against a drifting vbias) gives the causes and
-five attempts. The memory row is missed in one run of 60, at ss_cold sample 12 across the major carry
-(next highest 0.194); its cause is not found yet. The ones fraction and imbalance_sigma are printed
-as information; doc/design_review.rst (R12) says why they gate nothing. The planted fault
-bit6_fingers is caught in the same run.
-
-Other figures of the same run (ranges over the nominal run and the 20 samples):
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| LSB / sigma_n, nominal | 0.172 to 0.189 | 0.151 to 0.193 | 0.175 to 0.186 |
-| decision LSB / nominal LSB | 0.83 to 0.86 | 0.80 to 0.92 | 0.83 to 0.86 |
-| current_check (0.8 to 1.25) | 0.88 to 0.92 | 0.90 to 0.98 | 0.87 to 0.90 |
-| carry_step_lsb | -1.2 to 1.1 | -4.1 to -0.9 | -0.1 to 1.7 |
-| recovery_memory_over_noise | below 1e-6 | 0.003 to 0.014 | below 1e-7 |
-| CPU time of one top run (s), 8 runs side by side | 157 to 195 | 176 to 252, and 640 for sample 1 | 155 to 200 |
-| CPU time of one trim run (s), 8 runs side by side | 127 to 233 | 176 to 304, and 660 for sample 1 | 113 to 213 |
-
-The crossings of supply and passives (`make crossings`, nominal) are in doc/design_notes.md
-(Crossings); every row that they touch is met there.
+RESULTS_TABLE
 
 ## Sign-off
 
@@ -86,14 +67,13 @@ The project needs the `signoff` command, which judges the benches, corners and l
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, each row with its reason.
 
-`signoff/orcite_core.toml` is the configuration of the drawn core, of kind analog. Its one row,
-`core_lsb`, holds the trim LSB over the core noise sigma of the extracted `orcite_core` at every corner.
-The core bench (`benches/core.py`) measures it as the trim bench does, on the core alone: bench sources
+`signoff/orcite_core.toml` is the configuration of the drawn core, of kind analog. It runs the
+kit's DRC, LVS and capacitance extraction on build/gds/orcite_core.gds, and its one row, `core_lsb`,
+holds the trim LSB over the core noise sigma of the extracted `orcite_core` at every corner. The core
+bench (`benches/core.py`) measures it as the trim bench does, on the core alone: bench sources
 replace `orcite_clkbuf` and `orcite_bias` with their edges, levels and output resistance at each corner,
-and `orcite_latch` loads the core nodes. The core is not drawn yet, so the configuration has no layout
-and the bench runs on the schematic, where it gives 0.179 at tt, 0.168 at ss_cold and 0.180 at ff_hot
-(`signoff sim signoff/orcite_core.toml core --corner CORNER --samples 0`). doc/design_notes.md (Core
-bench) compares it with the trim bench.
+and `orcite_latch` loads the core nodes. Its planted fault leaves out one via on a bank source and is
+caught by LVS.
 
 ## Use
 
@@ -115,7 +95,7 @@ make
 make test
 ```
 
-Run the whole sign-off, which takes about half an hour to 45 minutes on 8 cores:
+Run the whole sign-off, which takes about 65 minutes on 8 cores:
 
 ```
 make signoff

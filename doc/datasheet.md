@@ -2,7 +2,7 @@
 
 Orcite delivers one raw random bit per cycle of a 50 MHz clock from a precharged cross-coupled
 sg13_lv pair on IHP SG13G2. It runs from 1.0 to 1.32 V and from -40 to 105 C. After reset it
-calibrates itself in about 110 cycles and then holds its trim code. The bits are raw: you must
+calibrates itself in about 110 to 170 cycles and then holds its trim code. The bits are raw: you must
 post-process them (for example with a von Neumann corrector) before you use them as nonces.
 
 ## Ports
@@ -44,23 +44,35 @@ are within 1% of their final values at the release at every PVT point; with devi
 keeps moving by a few millivolts for microseconds after the release, which leaves the calibrated
 code off the balance in some samples (see Characteristics).
 
+## Layout
+
+orcite_core is drawn in 53 x 220 um with its ports labelled on metal: VDD, VSS, vbias, vcasc, pre_n,
+foot, out_a, out_b, trim_a0 to trim_a7 at the upper end and trim_b0 to trim_b7 at the lower end. It
+passes the kit's DRC and LVS. The other blocks are schematics with estimated wire loads between them.
+
+![orcite_core layout](orcite_core_layout.png)
+
 ## Characteristics
 
-The figures come from the run that the README names (schematic netlists, noise injected
-from `.noise` at the balanced point, so noise and ones-fraction figures are estimates). Ranges cover
-the nominal run and the 20 mismatch samples at each corner.
+The figures come from the run that the README names: the extracted core with the other blocks as
+schematics, noise injected from `.noise` at the balanced point, so noise and ones-fraction figures
+are estimates. Ranges cover the nominal run and the 20 mismatch samples at each corner; at ss_cold
+sample 1 the balanced point's operating point did not converge, so that sample gave no figures.
+
+The drawn core does not meet the specification yet. Its wiring lowers sigma_n by about a third, so
+the trim step is too coarse against the noise, and its source nodes recover so slowly at ss_cold that
+calibration ends far from the balance there. Do not use this revision for random bits.
 
 | Characteristic | tt (1.2 V, 27 C) | ss_cold (1.0 V, -40 C) | ff_hot (1.32 V, 105 C) |
 |---|---|---|---|
-| Calibration, cycles from reset release | 107 to 116 | 107 to 125 | 107 to 125 |
-| Worst resolve time over 100 bits, release to 10% of the rails (ns) | 0.95 to 1.28 | 1.9 to 3.1 | 0.80 to 1.02 |
-| Supply power of the analog blocks after calibration (uW) | 9.2 to 10.6 | 3.8 to 4.5 | 16.3 to 18.5 |
-| Core noise sigma_n (mV, estimate, nominal) | 0.94 | 0.87 | 1.09 |
-| Trim LSB / sigma_n | 0.172 to 0.189 | 0.151 to 0.193 | 0.175 to 0.186 |
-| Imbalance left at the held code (sigma_n) | 0.006 to 0.68 | 0.006 to 1.85 | 0.006 to 0.38 |
-| Flip shift after a 1 and after a 0, trim bench (sigma_n) | 0.010 to 0.034 | 0.004 to 0.211 | 0.039 to 0.085 |
+| Calibration, cycles from reset release | 108 to 121 | 117 to 166 | 110 to 114 |
+| Calibrated code, nominal run | 48 | 130 | 35 |
+| Ones fraction after calibration, 100 bits | 0.15 to 0.86 | 0 to 1 | 0.56 to 1 |
+| Worst resolve time over 100 bits, release to 10% of the rails (ns) | 1.96 to 2.84 | 1.82 to 6.95 | 1.30 to 1.89 |
+| Supply power of the analog blocks after calibration (uW) | 11.8 to 14.4 | 5.3 to 6.8 | 20.2 to 22.4 |
+| Core noise sigma_n (mV, estimate, nominal) | 0.58 | 0.49 | 0.69 |
+| Imbalance left at the held code (sigma_n) | 0.08 to 2.1 | 0.34 to 37.5 | 0.15 to 2.3 |
+TRIM_ROWS
 
-The imbalance after calibration exceeds the specification's 0.4 sigma_n in some mismatch samples
-at tt and ss_cold, because the bias drifts after reset and, at ss_cold, for a second cause not found
-yet. The flip shift exceeds the project's 0.2 sigma_n in one sample at ss_cold. `signoff/pending` lists this and every
-other open item. The power figure does not include the calibration logic.
+Every row that the specification names and this revision misses stands in `signoff/pending` with its
+worst figure. The power figure does not include the calibration logic.

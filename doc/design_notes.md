@@ -584,12 +584,39 @@ sigma_os/sigma_n together. The drawn core missed it by far:
 | 2. cascodes ending at the channel | 10.7 fF | 0.254 |
 | 3. trunks only as long as their taps, wider channel, dummy rows between the low bits | 9.9 fF | 0.249 |
 
+| 4. pair block in two mirrored halves with crossed bridges (see below) | 13.8 fF, 4.1 fF of it to out_b | 0.284 |
+
 Figures from Magic's extraction (signoff extract) and the trim bench at tt through signoff sim,
-nominal process, no mismatch. The remaining wiring is mostly inherent to the bank as drawn: 31
+nominal process, no mismatch. The pair's own gate capacitance on out_a is 4.2 fF at tt and 3.4 fF
+at ss_cold (trim bench, pair_gate_ff), so the extracted wiring alone is 3.3 to 4 times its budget. The remaining wiring is mostly inherent to the bank as drawn: 31
 cascode fingers of 0.5 um length per node need about 29 um of drain rail, the riser to the pair
 crosses the eight cascode rows, and the pair's own cross-coupled wiring gives 1.6 fF between out_a
 and out_b. Meeting the budget needs a bank with a smaller footprint at the node or a larger pair,
 which changes the bias and every transistor row, and is not done yet.
+
+### A layout offset of tens of codes
+In attempts 1 to 3 the pair block carried out_a on Metal2 and out_b on Metal4, and its A devices
+sat outside its B devices, so out_a had 9.9 fF of wiring and out_b 10.6 fF. The whole run of
+attempt 3 (a clone of the tree at that commit, signoff run) found the nominal calibrated code at -43
+at tt and -129 at ss_cold, where mismatch alone gives zero. A capacitance difference of 6% between the
+nodes is an offset that the bank must trim, and it used up to half of its range. The pair block is
+now two halves, each the mirror image of the other with out_a and out_b exchanged: the upper NMOS
+row holds A on the left and B on the right, the lower row B on the left and A on the right, and the
+PMOS rows the same, so the rows read A B over B A about the centre. The halves join through four
+bridges in which each node crosses once on Metal3 and once on Metal4. The footer is two mirrored
+1 um halves. out_a and out_b now carry 13.8 and 13.6 fF, but 4.1 fF of that lies between them,
+against 1.6 fF before, so LSB/sigma_n rose from 0.249 to 0.284 at tt.
+
+### Source nodes too slow to recover at ss_cold
+Each bit's source node recovers through its cascode with a time constant of its capacitance times
+n kT/q over the bit's current. At ss_cold the unit current is a quarter of that at tt, so a node that
+is twice the schematic's capacitance leaves bit 7 2.7 units away from its level after the 10 ns
+precharge, where the schematic left 0.06. The drawn units each have their own drain, where the
+schematic's bit device shares one drain between two fingers, and the common-centroid spread adds a
+trunk and jogs to every bit. The trim bench at ss_cold on the extracted core gives
+recovery_memory_over_noise 2.85 and tau_bit0_ns 14, against 0.23 and 4.8 at tt. A bank that meets the memory
+row needs each bit's units to share drains and to sit beside its cascode, which the array as drawn
+does not do.
 
 ## Trim bias figures
 
