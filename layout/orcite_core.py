@@ -58,8 +58,8 @@ class Drawing:
         return boxes
 
     # Vias with their landing pads
-    def via(self, lower, x, y, across=True):
-        """A via from metal lower to the metal above, centred at (x, y), with pads long across or along x."""
+    def via(self, lower, x, y):
+        """A via from metal lower to the metal above, centred at (x, y), with square pads of minimum area."""
         upper = METALS[METALS.index(lower) + 1]
         cut = VIAS[METALS.index(lower)]
         self.rect(cut, x - 95, y - 95, x + 95, y + 95)
@@ -67,9 +67,9 @@ class Drawing:
             half = 155 if metal == "Metal1" else 190
             self.rect(metal, x - half, y - half, x + half, y + half)
 
-    def stack(self, lower, upper, x, y, across=True):
+    def stack(self, lower, upper, x, y):
         for metal in METALS[METALS.index(lower):METALS.index(upper)]:
-            self.via(metal, x, y, across)
+            self.via(metal, x, y)
 
 
 class Mirror:
@@ -93,11 +93,11 @@ class Mirror:
     def shapes_of(self, cell, layer, trans):
         return self.drawing.shapes_of(cell, layer, trans)
 
-    def via(self, lower, x, y, across=True):
-        self.drawing.via(lower, 2 * self.axis - x, y, across)
+    def via(self, lower, x, y):
+        self.drawing.via(lower, 2 * self.axis - x, y)
 
-    def stack(self, lower, upper, x, y, across=True):
-        self.drawing.stack(lower, upper, 2 * self.axis - x, y, across)
+    def stack(self, lower, upper, x, y):
+        self.drawing.stack(lower, upper, 2 * self.axis - x, y)
 
 
 class Turn(Mirror):
@@ -116,11 +116,11 @@ class Turn(Mirror):
     def place(self, cell, trans):
         self.drawing.place(cell, pya.Trans(2 * self.axis, 2 * self.level) * pya.Trans.R180 * trans)
 
-    def via(self, lower, x, y, across=True):
-        self.drawing.via(lower, 2 * self.axis - x, 2 * self.level - y, across)
+    def via(self, lower, x, y):
+        self.drawing.via(lower, 2 * self.axis - x, 2 * self.level - y)
 
-    def stack(self, lower, upper, x, y, across=True):
-        self.drawing.stack(lower, upper, 2 * self.axis - x, 2 * self.level - y, across)
+    def stack(self, lower, upper, x, y):
+        self.drawing.stack(lower, upper, 2 * self.axis - x, 2 * self.level - y)
 
 
 class Mos:
@@ -179,9 +179,6 @@ class Mos:
         bar = pya.Box(min(left, placed[0] - 150), low - 10, max(right, placed[-1] + 150), high + 10)
         d.rect("Metal1", bar.left, bar.bottom, bar.right, bar.top)
         return bar
-
-    def terminal(self, index):
-        return self.contacts[index]
 
     @staticmethod
     def centre(box):
@@ -343,15 +340,14 @@ class Array:
                 continue
             d.rect("Metal3", x - 100, low, x + 100, bridge[0] + 200)
             d.rect("Metal3", x - 100, bridge[1] - 200, x + 100, high)
-            d.stack("Metal3", "Metal5", x, bridge[0], across=False)
-            d.stack("Metal3", "Metal5", x, bridge[1], across=False)
+            d.stack("Metal3", "Metal5", x, bridge[0])
+            d.stack("Metal3", "Metal5", x, bridge[1])
             d.rect("Metal5", x - 100, bridge[0] - 145, x + 100, bridge[1] + 145)
 
 
 # Band between the halves of the array
 CASCODE_FINGERS = [1, 1, 1, 1, 2, 4, 8, 16]
 BAND_ROW = 1800
-PAIR_PITCH = 1500
 
 
 def cascode_row(p, array, bank, bit, y):
@@ -376,7 +372,7 @@ def cascode_row(p, array, bank, bit, y):
     for box in mos.sources:
         p.rect("Metal1", box.left, rail[0], box.right, box.bottom)
     p.rect("Metal1", min(mos.sources[0].left, trunk - 145), rail[0], max(mos.sources[-1].right, trunk + 145), rail[1])
-    p.stack("Metal1", "Metal3", trunk, (rail[0] + rail[1]) // 2, across=False)
+    p.stack("Metal1", "Metal3", trunk, (rail[0] + rail[1]) // 2)
 
     # Gate to the bit's driver line
     gate_x = array.left + 1400 + 850 * bit

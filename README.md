@@ -40,7 +40,7 @@ group whose place mirrors its other half through the centre. The band holds the 
 pair, precharge and footer in two mirrored halves; each bank's bit inverters and cascode drivers sit
 at one end. The core passes the kit's KLayout DRC and LVS against spice/orcite_core.spice (signoff
 run signoff/orcite_core.toml), and LU.b and the wide-metal spacing in the project's own script
-(largest distance to a substrate tie 19.0 um). The other blocks are still schematics.
+(largest distance to a substrate tie 17.95 um). The other blocks are still schematics.
 
 ## Results
 
@@ -58,7 +58,38 @@ too slowly at ss_cold. doc/design_notes.md (Core node capacitance far above its 
 too slow to recover at ss_cold) gives the causes and the attempts, and the schematic figures of the
 earlier runs are kept there for comparison.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Status | Source |
+|---|---|---|---|---|
+| main_typ: ones fraction at tt | 0.3 to 0.7 | 0.33 | met | extracted core, top at tt |
+| main_corners: ones fraction at every corner | 0.3 to 0.7 | 0 (ss_cold), 1 (ff_hot) | missed | extracted core, top at each corner |
+| resolve: worst release to 10% of the rails, ss_cold | at most 8 ns | 6.95 ns (sample 17); no value at sample 1 | open | extracted core, top at ss_cold, 20 samples |
+| cal_cycles: last change of the code | at most 150 | 166 (ss_cold sample 6) | missed | extracted core, top, 60 runs |
+| residual: flip current at the held code, in sigma_n | at most 0.4 | 37.5 (ss_cold sample 14); tt 2.1, ff_hot 5.2 | missed | extracted core, top, 60 runs |
+| power at tt, analog blocks only | at most 60 uW | 13.5 uW | met | extracted core, top at tt |
+| trim_lsb: larger of nominal and decision LSB over sigma_n | at most 0.2 | 0.373 (ss_cold sample 20) | missed | extracted core, trim, 60 runs |
+| trim_range: sigma of the flip code over 255 | at most 0.2 | 0.25 (ss_cold, 19 samples) | missed | extracted core, trim, 20 samples per corner |
+| memory (own row): flip shift after a 1 and a 0 | at most 0.2 sigma_n | 4.57 (ss_cold sample 12); tt 0.18, ff_hot 0.08 | missed | extracted core, trim, 60 runs |
+| trim_monotonic (own row): smallest equilibrium step | at least 0 | 0.877 LSB (tt) | met | extracted core, trim, nominal corners |
+| core_lsb (drawn core's row) | at most 0.2 | 0.337 (ss_cold) | missed | extracted core, core bench, nominal corners |
+| entropy, model_flip, entropy_drift | | | not built | model |
+| logic_bench, logic_reset, flow rows | | | not built | logic |
+
+At ss_cold sample 1 the balanced point's DC sweep does not converge on the extracted core, so both
+benches give no figures there, and each row that covers that sample stays open. The planted layout
+fault (a missing via on a bank source) is caught by LVS; the schematic fault bit6_fingers is no
+longer caught, because the benches simulate the extracted core (signoff/pending).
+
+Other figures of the same run (ranges over the nominal run and the 20 samples):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| LSB / sigma_n, nominal | 0.271 to 0.293 | 0.294 to 0.373 | 0.266 to 0.279 |
+| decision LSB / nominal LSB | 0.96 to 1.01 | 0.84 to 0.95 | 0.96 to 1.01 |
+| out_a extracted (fF) against the pair's gate capacitance (fF) | 13.8 against 4.2 to 4.3 | 13.8 against 3.3 to 3.6 | 13.8 against 4.5 to 4.6 |
+| recovery_memory_over_noise | 0.21 to 0.25 | 2.5 to 3.2 | 0.12 to 0.13 |
+| carry_step_lsb | 1.1 to 3.9 | 1.3 to 11.1 | 0.4 to 3.5 |
+| CPU time of one top run (s), 8 runs side by side | 213 to 298 | 221 to 352 | 203 to 280 |
+| CPU time of one trim run (s), 8 runs side by side | 161 to 270 | 196 to 327 | 117 to 192 |
 
 ## Sign-off
 

@@ -39,10 +39,9 @@ zero, and held. The first bit after `ovr_en` falls is discarded.
 
 Hold `rst_n` low for at least 400 ns after VDD has reached its final value. The trim bias is
 precharged through a replica of its reference during reset. The top testbench ramps VDD in 100 ns
-and releases reset at 500 ns, so it uses exactly this minimum. In the nominal runs vbias and vcasc
-are within 1% of their final values at the release at every PVT point; with device mismatch vbias
-keeps moving by a few millivolts for microseconds after the release, which leaves the calibrated
-code off the balance in some samples (see Characteristics).
+and releases reset at 500 ns, so it uses exactly this minimum. With the drawn core, vcasc reaches 1%
+of its final value only 2.3 to 3.2 us after power-up, and vbias up to 2.2 us with mismatch, so
+calibration starts on a bias that is still moving.
 
 ## Layout
 
@@ -65,14 +64,16 @@ calibration ends far from the balance there. Do not use this revision for random
 
 | Characteristic | tt (1.2 V, 27 C) | ss_cold (1.0 V, -40 C) | ff_hot (1.32 V, 105 C) |
 |---|---|---|---|
-| Calibration, cycles from reset release | 108 to 121 | 117 to 166 | 110 to 114 |
+| Calibration, cycles from reset release | 108 to 121 | 117 to 166 | 107 to 114 |
 | Calibrated code, nominal run | 48 | 130 | 35 |
-| Ones fraction after calibration, 100 bits | 0.15 to 0.86 | 0 to 1 | 0.56 to 1 |
-| Worst resolve time over 100 bits, release to 10% of the rails (ns) | 1.96 to 2.84 | 1.82 to 6.95 | 1.30 to 1.89 |
-| Supply power of the analog blocks after calibration (uW) | 11.8 to 14.4 | 5.3 to 6.8 | 20.2 to 22.4 |
+| Ones fraction after calibration, 100 bits | 0.15 to 0.86 | 0 to 1 | 0.39 to 1 |
+| Worst resolve time over 100 bits, release to 10% of the rails (ns) | 1.96 to 2.84 | 1.82 to 6.95 | 1.02 to 2.07 |
+| Supply power of the analog blocks after calibration (uW) | 11.8 to 14.4 | 5.3 to 6.8 | 20.1 to 23.5 |
 | Core noise sigma_n (mV, estimate, nominal) | 0.58 | 0.49 | 0.69 |
-| Imbalance left at the held code (sigma_n) | 0.08 to 2.1 | 0.34 to 37.5 | 0.15 to 2.3 |
-TRIM_ROWS
+| Imbalance left at the held code (sigma_n) | 0.08 to 2.1 | 0.34 to 37.5 | 0.04 to 5.2 |
+| Trim LSB / sigma_n | 0.27 to 0.29 | 0.29 to 0.37 | 0.27 to 0.28 |
+| Flip shift after a 1 and after a 0, trim bench (sigma_n) | 0.03 to 0.18 | 0.27 to 4.57 | 0.01 to 0.08 |
+| Wiring capacitance on out_a, extracted (fF) | 13.8 | 13.8 | 13.8 |
 
 Every row that the specification names and this revision misses stands in `signoff/pending` with its
 worst figure. The power figure does not include the calibration logic.

@@ -720,8 +720,10 @@ subcircuit as the trim bench, in which bench sources take the place of `orcite_c
 | out_a, out_b | The `orcite_latch` cell itself as the load, with the estimated wire loads between the blocks | |
 
 `orcite_bias`, `orcite_clkbuf` and `orcite_latch` are read from `spice/` only when the configuration's
-netlist lacks them. When the core is drawn, the same bench runs on the extracted core, and the clock
-edges are then measured with the extracted core as the buffer's load.
+netlist lacks them. The core is now drawn, so the bench runs on the extracted core, and the clock
+edges are measured with the extracted core as the buffer's load. There it gives 0.274 at tt, 0.337 at
+ss_cold and 0.276 at ff_hot (signoff run signoff/orcite_core.toml on a clone of the tree with the
+mirrored pair block), against 0.2.
 
 The figures below come from the schematic (`signoff sim signoff/orcite_core.toml core --corner
 CORNER --samples 0`, at most two runs side by side) and the trim bench run once at tt (`signoff sim
@@ -743,6 +745,49 @@ At tt the core bench's `lsb_over_noise` lies 0.006% below the trim bench's and i
 above it. The decision LSB is about 15% below the nominal one at every corner, so the figure is the
 nominal LSB. The bench costs about a fifth of a trim run because it leaves out the flip search, the
 memory and the current check, and only its first deck carries `orcite_bias`.
+
+## Drawn core
+
+layout/orcite_core.py draws orcite_core from the kit's PCells in 53 x 220 um. The 510 unit sources
+(0.4 x 8 um) and 14 dummy units sit in four quadrants of one column each, 131 rows of 0.61 um, on a
+shared vbias gate sheet contacted at the outer ends. Bank A fills the upper left and lower right
+quadrants and bank B the other two, and each bit's rows in one quadrant mirror its rows in the
+opposite one through the centre, so both banks share one centroid. Bit 0 lies next to the band and
+bit 7 farthest out. Each group's drains join on a Metal1 strap and leave through one jog to its
+bit's Metal3 trunk in the spine between the columns (Metal4 jogs for the right column below the
+band). The band holds one cascode row per bit, A on the left and B mirrored on the right, ending
+at the core node risers in the channel, and above them the pair block. The bit inverters and
+cascode drivers of bank A lie above the array and those of bank B, turned by 180 degrees, below it.
+Substrate ties run along both sides and under each logic block; the farthest point of any N+ area
+lies 17.95 um from a tie (LU.b, layout/rules.py), and no wide-metal spacing is violated.
+
+The core passes the kit's KLayout DRC and LVS (signoff run signoff/orcite_core.toml), and the
+planted missing via on a bank source is caught by LVS. Magic's extraction (capacitance only) gives
+13.8 fF on out_a and 13.6 fF on out_b, 4.1 fF of it between them, against a pair gate capacitance
+of 3.3 to 4.6 fF (trim bench). The source nodes carry 3.4 fF (bit 0) to 25 fF (bit 7), of which
+the schematic's devices had 0.2 fF to 21 fF.
+
+What moved between the schematic (clean-clone CI run of the replica-precharged bias) and the
+extracted core (signoff run signoff/orcite.toml on a clone of the tree with the mirrored pair
+block), over the nominal run and the 20 samples of each corner:
+
+| Figure | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
+|---|---|---|---|---|---|---|
+| sigma_n, nominal (mV) | 0.94 | 0.58 | 0.87 | 0.49 | 1.09 | 0.69 |
+| LSB / sigma_n | 0.172 to 0.189 | 0.271 to 0.293 | 0.151 to 0.193 | 0.294 to 0.373 | 0.175 to 0.186 | 0.266 to 0.279 |
+| recovery_memory_over_noise | below 1e-6 | 0.21 to 0.25 | 0.003 to 0.014 | 2.5 to 3.2 | below 1e-7 | 0.12 to 0.13 |
+| memory_over_noise, worst | 0.034 | 0.18 | 0.211 | 4.57 | 0.085 | 0.08 |
+| residual_sigma, worst | 0.68 | 2.1 | 1.85 | 37.5 | 0.38 | 5.2 |
+| ones fraction | 0.59 (nominal) | 0.15 to 0.86 | 0.56 to 0.59 (nominal) | 0 to 1 | 0.56 to 0.59 (nominal) | 0.39 to 1 |
+| cal_cycles, worst | 116 | 121 | 125 | 166 | 125 | 114 |
+| resolve_ns, worst | 1.28 | 2.84 | 3.13 | 6.95 | 1.02 | 2.07 |
+| power_uw | 9.2 to 10.6 | 11.8 to 14.4 | 3.8 to 4.5 | 5.3 to 6.8 | 16.3 to 18.5 | 20.1 to 23.5 |
+
+Every move follows from the two causes above: the wiring on the core nodes lowers sigma_n and
+slows the resolve, and the slow source nodes make each decision depend on the last, which ruins the
+calibration at ss_cold and in some samples at tt and ff_hot. At ss_cold sample 1 the balanced
+point's DC sweep no longer converges on the extracted core: gmin and source stepping fail at its
+first point, and the benches refuse the transient fallback, so that sample gives no figures.
 
 ## Benchmark figures
 
