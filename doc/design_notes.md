@@ -789,6 +789,12 @@ calibration at ss_cold and in some samples at tt and ff_hot. At ss_cold sample 1
 point's DC sweep no longer converges on the extracted core: gmin and source stepping fail at its
 first point, and the benches refuse the transient fallback, so that sample gives no figures.
 
+The work left on the drawn core follows from this. Each bit's units must share their drains and sit
+beside the bit's cascode, with common centroid kept inside each bit's own block rather than across
+the whole array, so that every source node comes back to the schematic's capacitance; the core
+nodes need a shorter bank footprint at the node or a larger pair, and either changes the bias and
+every transistor row; and the operating point of ss_cold sample 1 needs a start that converges.
+
 ## Benchmark figures
 
 The figures below come from `.ci/run` on a clean clone (empty HOME, system PATH) of the tree that
@@ -829,6 +835,12 @@ equalled the run above; only the CPU times fell without the scratch load:
 | One trim run | 127 to 233 | 176 to 304; 660 for sample 1 | 113 to 213 |
 
 So one top run still takes up to 252 CPU-seconds (640 for ss_cold sample 1), above 150.
+
+The whole run of the extracted core with the mirrored pair block (signoff run signoff/orcite.toml on
+a clone of the tree, 8 runs side by side, nothing else on the machine for most of it) took 3914 s,
+and signoff run signoff/orcite_core.toml 41 s more. One top run took 203 to 352 CPU-seconds and one
+trim run 117 to 327; the merge of the units keeps the device count of the schematic, and the
+extracted capacitors and slower calibrations add about a third to the CPU time of a run against the schematic run above.
 
 ### Top run time
 
