@@ -48,7 +48,9 @@ Every figure below comes from the extracted core (Magic, capacitance only, with 
 merged) inside the schematic netlists of the other blocks, with the calibration logic in ngspice
 through d_cosim. Noise in transient is injected from a `.noise` analysis at the balanced point, so
 every noise and ones-fraction figure is an estimate. The run is `signoff run signoff/orcite.toml` on a
-clone of the present tree, the same commands that `.ci/run` runs: the benches `top` and `trim` at
+clone of the tree at the commit that mirrored the pair block, whose layout, benches and netlists are
+those of the present tree (the extracted netlist is the same byte for byte), the same commands that
+`.ci/run` runs: the benches `top` and `trim` at
 the nominal corner and 20 mismatch samples at tt, ss_cold and ff_hot (126 runs). Worst is over all
 63 runs of a bench.
 
