@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan of Orcite was reviewed twice by reading and arithmetic only: once before any design work,
-and once more after the first transistor cut showed that its trim bank acted by switched charge.
+The plan of Orcite was reviewed three times by reading and arithmetic: once before any design work,
+once after the first transistor cut showed that its trim bank acted by switched charge, and once
+after the drawn core missed most transistor rows, that time with scratch simulations as well.
 Each finding below gives the failing case, its severity, the fix carried into the design, and the
 test or run that covers it. Where the covering part is not built yet, the row says so, and the part
 stands in ``signoff/pending``. Figure names are those that the benches print.
@@ -156,3 +157,108 @@ Second review: the trim bank after the first transistor cut
      - high
      - The bias must hold LSB/sigma between 0.165 and 0.185 at every corner and crossing.
      - ``trim_range`` and ``trim_lsb`` at tt; ``make crossings``, whose results the design notes record
+
+Third review: the drawn core
+----------------------------
+
+The drawn and extracted core of the second revision missed most transistor rows, and the third
+revision of the plan answers it with a wider pair, compact banks, a stiffer bias and budgets judged
+on extracted figures. Where a fix is not built yet, the row says so and the rows it affects stand
+in ``signoff/pending`` with their best figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - The wiring puts 13.8 fF on each core node against 3.4 to 4.2 fF of pair gate, so sigma_n falls
+       by about a third and LSB/sigma_n rises to 0.27 to 0.37, while a smaller unit would leave
+       trim_range at ss_cold without margin and the bank slower still.
+     - high
+     - A pair about five times wider that dilutes the fixed wiring, a unit current scaled with it,
+       and every budget judged on the extracted core with sigma_os/sigma_n taken from the flip codes.
+       The wider pair is not built yet.
+     - ``trim_lsb``, ``trim_range`` and ``core_lsb`` on the extracted core; trim bench
+       ``out_a_extracted_ff`` against ``pair_gate_ff`` and ``offset_over_noise``
+   * - R20
+     - A pair four times larger still leaves sigma_os/sigma_n near 7.8 at ss_cold against 7.5, and
+       8.4 if the pair block's own wiring doubles.
+     - medium
+     - A pair of about five times the first cut's gate area, sized at ss_cold, with the pair block's
+       own wiring on out_a held to 4 fF. Not built yet.
+     - trim bench capacitance figures and ``offset_over_noise``; the sizing waits for the wider pair
+   * - R21
+     - Each bit's units spread over four quadrants put trunks and jogs on every source node, so at
+       ss_cold tau_0 reached 14 ns against a 10 ns precharge, the memory 4.6 sigma_n, and
+       calibration ended up to 37 sigma_n from the balance.
+     - high
+     - Each bank drawn compact about its own centre line, cascodes and the low bits at the centre,
+       the high bits in symmetric halves of units with shared drains, bank B the mirror of bank A.
+     - trim bench ``tau_bit0_ns`` to ``tau_bit7_ns``, ``recovery_memory_over_noise`` and
+       ``memory_over_noise`` (row ``memory``); top bench ``residual_sigma`` (row ``residual``)
+   * - R22
+     - Limits on each bit's recovery time constant fail a sound bank whose low bits are slow but
+       carry little current.
+     - medium
+     - The budget is the memory left by recovery, the sum of 2^k exp(-T/tau_k), at 0.05 sigma_n, with
+       every tau_k printed.
+     - trim bench ``recovery_memory_over_noise`` and ``tau_bit0_ns`` to ``tau_bit7_ns``
+   * - R23
+     - The reset drive holds vbias at a replica's level up to 9 mV from its operating level, and the
+       switches that open at the ``rst_n`` edge kick it, so the bias drifts through the calibration.
+     - high
+     - A bias whose own reference settles the hold capacitance within the minimum reset time, or a
+       reset-only drive that ends on a phase of its own well before the release, with nothing
+       switched at the ``rst_n`` edge unless its charge is compensated. Not built yet.
+     - top bench ``vbias_settle_ns`` and ``vcasc_settle_ns`` (``bias_settling`` in
+       ``signoff/pending``); the unit current's drift after release is not printed yet
+   * - R24
+     - A pair grown in length keeps its transconductance and raises the node capacitance, so the
+       slowest of 2,000 noisy bits at ss_cold takes about 11 ns against 8 ns.
+     - medium
+     - The pair grows in width at L = 0.3 um. Waits for the wider pair.
+     - row ``resolve`` and trim bench ``tau_ns``
+   * - R25
+     - One top run on the drawn core costs about 7.2 ms a time point, so the sign-off runs near an
+       hour before the model, the flow and the remaining faults are added.
+     - medium
+     - The CPU budgets stay (top 150 s, trim 120 s, 8 runs side by side) with their levers named:
+       the bias's share of the device count and the points per cycle.
+     - ``top_cpu_s`` and ``trim_cpu_s`` of every run and the clean-clone wall time, recorded in the
+       design notes (``top_cpu`` in ``signoff/pending``)
+   * - R26
+     - The circuit fault ``bit6_fingers`` patches the schematic bank, which no bench simulates once
+       every bench runs the extracted core, so it is not caught.
+     - medium
+     - Plant the circuit fault in a block that stays schematic, or as one slip made in both the
+       schematic and the layout script. Not built yet.
+     - the fault's own entry, listed as not caught in ``signoff/pending``
+   * - R27
+     - At ss_cold sample 1 the balanced point's DC sweep does not converge on the extracted core, so
+       that sample gives no figures in either bench.
+     - medium
+     - A start of the balanced point that converges for every sample, with ngspice's transient
+       fallback still refused.
+     - every row's sample 1 at ss_cold in the trim and top benches
+   * - R28
+     - With a DC offset of zero the drawn core flipped at +47.6 (tt), +84.0 (ss_cold) and +43.4
+       (ff_hot) codes, from the unequal wiring of the two core nodes, a third of the trim range
+       that trim_range cannot see.
+     - high
+     - Every device and wire on out_a and out_b drawn mirror-exact, clock and trim lines included,
+       and the nominal flip code held within 15 codes at every corner.
+     - trim bench ``flip_after_one`` and ``flip_after_zero`` in the nominal run of each corner, and
+       ``cal_fail`` in the top bench
+   * - R29
+     - Noise that starts at the release misses the non-overlap gap and the first moments after it,
+       which the decision sees, and overstates the trim's resolution by about 40%.
+     - medium
+     - The injected noise opens at the falling clock edge, before ``pre_n`` rises; the spread of
+       noisy decisions around the flip code is to be compared with the model's noise, outside CI.
+     - top bench noise windows from the falling edge; the decision-noise comparison waits for the
+       model

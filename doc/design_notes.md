@@ -1,9 +1,9 @@
 # Orcite design notes
 
 These notes keep each design failure met while building Orcite, with its cause and its fix, and the
-benchmark figures that size the verification runs. Every figure names the run that made it. All of
-them come from the schematic netlists (no block is drawn yet), and every noise figure is an estimate
-from `.noise` at the balanced point.
+benchmark figures that size the verification runs. Every figure names the run that made it. A
+figure comes from the schematic netlists unless its section names the drawn or extracted core, and
+every noise figure is an estimate from `.noise` at the balanced point.
 
 ## Design failures
 
