@@ -20,8 +20,8 @@ TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = ["Via1", "Via2", "Via3", "Via4"]
 
-# Source array
-UNIT_W, UNIT_L = "0.4u", "8u"
+# Source unit
+UNIT_L = "8u"
 ROW = 610          # Act.b space between rows of 0.4 um units
 BITS = 8
 
@@ -100,27 +100,27 @@ class Mirror:
         self.drawing.stack(lower, upper, 2 * self.axis - x, y)
 
 
-class Turn(Mirror):
-    """Draws through to a Drawing, turned by 180 degrees about (axis, level)."""
+class Flip(Mirror):
+    """Draws through to a Drawing, mirrored about the horizontal line y = level."""
 
-    def __init__(self, drawing, axis, level):
-        super().__init__(drawing, axis)
+    def __init__(self, drawing, level):
+        super().__init__(drawing, 0)
         self.level = level
 
     def rect(self, layer, x1, y1, x2, y2):
-        self.drawing.rect(layer, 2 * self.axis - x1, 2 * self.level - y1, 2 * self.axis - x2, 2 * self.level - y2)
+        self.drawing.rect(layer, x1, 2 * self.level - y1, x2, 2 * self.level - y2)
 
     def label(self, layer, name, x, y):
-        self.drawing.label(layer, name, 2 * self.axis - x, 2 * self.level - y)
+        self.drawing.label(layer, name, x, 2 * self.level - y)
 
     def place(self, cell, trans):
-        self.drawing.place(cell, pya.Trans(2 * self.axis, 2 * self.level) * pya.Trans.R180 * trans)
+        self.drawing.place(cell, pya.Trans(0, 2 * self.level) * pya.Trans.M0 * trans)
 
     def via(self, lower, x, y):
-        self.drawing.via(lower, 2 * self.axis - x, 2 * self.level - y)
+        self.drawing.via(lower, x, 2 * self.level - y)
 
     def stack(self, lower, upper, x, y):
-        self.drawing.stack(lower, upper, 2 * self.axis - x, 2 * self.level - y)
+        self.drawing.stack(lower, upper, x, 2 * self.level - y)
 
 
 class Mos:
@@ -193,192 +193,187 @@ class Mos:
         return self.contacts[1::2]
 
 
-# Rows from the centre outward: bit 0 nearest the band, a dummy row after each of bits 0 and 1 and at the
-# outer end, so that no two bits' jogs run in neighbouring rows
-GROUP_ROWS = [(0, 1), (2, 3), (4, 6), (6, 10), (10, 18), (18, 34), (34, 66), (66, 130)]
-DUMMY_ROW = 130
-TRUNK_PITCH = 1000   # wide pitch keeps the coupling between source nodes low
-CHANNEL = 3000       # between the banks' trunks, for the core nodes' risers
+# Bank array: one column of two-finger rows about the bank's centre line
 TIE = 600
+PITCH = 17060          # width of a two-finger row, its shared contact in the middle
+CENTRE_BITS = [3] * 8 + [2] * 4 + [1] * 2 + [0]
+HALF_BLOCKS = [(4, 4), (5, 8), (6, 16), (7, 32)]    # bit and rows in each half, from the centre out
 
 
-def quadrant_nets(bank, has_bit0):
-    nets = {row: None for row in range(DUMMY_ROW + 1)}
-    for bit, (first, last) in enumerate(GROUP_ROWS):
-        for row in range(first, last):
-            nets[row] = f"s{bank}{bit}" if bit or has_bit0 else None
-    nets[DUMMY_ROW] = None
-    return nets
+def column_rows():
+    """Bit of every row from the bottom, None for the dummy rows at both ends.
+
+    Bits 4 to 7 have half of their rows below the centre rows and half above, so every bit shares the
+    bank's centroid. Each centre row holds one unit of bits 0 to 3 in its inner finger and a dummy in its
+    outer finger.
+    """
+    upper = [bit for bit, rows in HALF_BLOCKS for _ in range(rows)]
+    return [None] + upper[::-1] + [("centre", bit) for bit in CENTRE_BITS] + upper + [None]
 
 
-class Array:
-    """Both banks' unit sources in four quadrants about the band, with the trunk spine between the columns."""
+class Plan:
+    """Positions shared by the bank, band, pair and logic, for bank a left of the axis."""
 
-    def __init__(self, d, x0, y_upper, y_lower, trunks):
-        self.d = d
-        self.unit = d.pcell("nmos", w=UNIT_W, l=UNIT_L, ng=1)
-        self.tie_left = x0
-        self.left = x0 + TIE + 500
-        self.spine = self.left + 9800
-        half = len(trunks) // 2
-        self.trunk_x = {net: self.spine + TRUNK_PITCH * index + (CHANNEL if index >= half else 0)
-                        for index, net in enumerate(trunks)}
-        self.centre = self.spine + TRUNK_PITCH * (half - 1) + (TRUNK_PITCH + CHANNEL) // 2
-        self.right = 2 * self.centre - self.left - 8680
-        self.tie_right = self.right + 8680 + 500
-        self.width = self.tie_right + TIE - x0
-        self.y_upper, self.y_lower = y_upper, y_lower
-        self.jogs = {}   # net -> list of (x, y) where a jog meets its trunk
-        quadrants = [("left", 1, quadrant_nets("a", True)), ("right", 1, quadrant_nets("b", True)),
-                     ("left", -1, quadrant_nets("b", False)), ("right", -1, quadrant_nets("a", False))]
-        for side, direction, nets in quadrants:
-            self.quadrant(side, direction, nets)
+    def __init__(self):
+        self.rows = column_rows()
+        self.tie = 0
+        self.left = TIE + 500
+        self.right = self.left + PITCH
+        self.drain_x = self.left + 8530
+        self.inner_x = self.left + 16910
+        self.trunk_x = {bit: self.drain_x + 1000 * (bit - 3) for bit in range(4, BITS)}
+        self.jog_x = self.right + 300
+        self.band_left = self.right + 1000
+        self.riser = self.band_left + 7820 + 600
+        self.centre = self.riser + 750
+        self.tie_left = self.centre - 7400        # tie beside the pair, where the footer sources land
+        self.top = self.row_y(len(self.rows) - 1) + 400
+        self.level = self.top // 2                # centre line of the array
+        first = self.rows.index(("centre", 3))
+        self.centre_rows = range(first, first + len(CENTRE_BITS))
 
-    def row_y(self, direction, row):
-        """Bottom of a row's active."""
-        return self.y_upper + ROW * row if direction > 0 else self.y_lower - ROW * row - 400
+        # Cascode rows of the band, bit 0's source rail level with bit 0's unit
+        self.band_bits = [7, 7, 5, 4, 3, 2, 1, 0, 6]
+        top_unit = self.row_y(self.centre_rows[-1])
+        self.band_y = [top_unit + 650 + BAND_ROW * (row - 7) for row in range(len(self.band_bits))]
 
-    def quadrant(self, side, direction, nets):
-        d = self.d
-        rows = range(DUMMY_ROW + 1)
-        x = self.left if side == "left" else self.right
-        trans = pya.Trans.R0 if side == "left" else pya.Trans.M90
-        shift = 0 if side == "left" else 8680
-        for row in rows:
-            d.place(self.unit, pya.Trans(x + shift, self.row_y(direction, row)) * trans)
-        low = min(self.row_y(direction, row) for row in rows)
-        high = max(self.row_y(direction, row) for row in rows) + 400
+    @staticmethod
+    def row_y(row):
+        return ROW * row
 
-        # Source rail and substrate tie
-        tie = self.tie_left if side == "left" else self.tie_right
-        d.rect("Activ", tie, low, tie + TIE, high)
-        d.rect("pSD", tie - 30, low - 30, tie + TIE + 30, high + 30)
-        d.rect("Substrate", tie, low, tie + TIE, high)
-        for y in range(low + 200, high - 200, 500):
-            d.rect("Cont", tie + 220, y, tie + 380, y + 160)
-        source = (x + 70, x + 230) if side == "left" else (x + 8450, x + 8610)
-        d.rect("Metal1", min(tie + 50, source[0]), low, max(tie + TIE - 50, source[1]), high)
 
-        # Drain straps, one for each group of rows, and a jog to the group's trunk
-        drain = (x + 8450, x + 8610) if side == "left" else (x + 70, x + 230)
-        row = 0
-        while row <= DUMMY_ROW:
-            net = nets[row]
-            end = row
-            while end + 1 <= DUMMY_ROW and nets[end + 1] == net and net is not None:
-                end += 1
-            ys = [self.row_y(direction, r) for r in (row, end)]
-            d.rect("Metal1", drain[0], min(ys), drain[1], max(ys) + 400)
-            jog_y = self.row_y(direction, (row + end) // 2) + 200
-            if net is None:
-                self.tie_drain(side, drain, jog_y, x)
-            else:
-                self.jog(side, direction, drain, jog_y, net)
-            row = end + 1
+def bank_column(p, plan):
+    """Unit rows, drain straps, source trunks and the VSS straps of one bank."""
+    unit = p.pcell("nmos", w="0.8u", l=UNIT_L, ng=2)
+    rows = plan.rows
+    x0 = plan.left
+    for row in range(len(rows)):
+        p.place(unit, pya.Trans(x0, plan.row_y(row)))
 
-        # Gate sheet contacted beyond the outer dummy row
-        outer = self.row_y(direction, DUMMY_ROW)
-        if direction > 0:
-            cut = outer + 590
-            d.rect("GatPoly", x + 340 if side == "left" else x + 340, outer + 400, x + 8340, cut + 230)
-            bar = (cut - 10, cut + 170)
+    # Outer VSS strap, joined to the tie
+    p.rect("Metal1", plan.tie + 50, 0, x0 + 230, plan.top)
+
+    # Inner VSS straps above and below the centre rows
+    low, high = plan.centre_rows[0], plan.centre_rows[-1]
+    p.rect("Metal1", x0 + 16830, 0, x0 + 16990, plan.row_y(low - 1) + 400)
+    p.rect("Metal1", x0 + 16830, plan.row_y(high + 1), x0 + 16990, plan.top)
+
+    # Shared contacts of the centre rows to VSS
+    p.rect("Metal1", x0 + 8450, plan.row_y(low), x0 + 8610, plan.row_y(high) + 400)
+    middle = plan.row_y((low + high) // 2) + 200
+    p.via("Metal1", plan.drain_x, middle)
+    p.rect("Metal2", x0 + 150, middle - 100, plan.drain_x, middle + 100)
+    p.via("Metal1", x0 + 150, middle)
+
+    # Drain strap of each block of bits 4 to 7 and a jog from its inner row to the bit's trunk
+    ends = {}
+    row = 1
+    while row < len(rows) - 1:
+        bit = rows[row]
+        end = row
+        while rows[end + 1] == bit:
+            end += 1
+        if not isinstance(bit, tuple):
+            p.rect("Metal1", x0 + 8450, plan.row_y(row), x0 + 8610, plan.row_y(end) + 400)
+            inner = end if row < low else row
+            y = plan.row_y(inner) + 200
+            p.via("Metal1", plan.drain_x, y)
+            p.rect("Metal2", plan.drain_x - 190, y - 100, plan.trunk_x[bit] + 100, y + 100)
+            ends.setdefault(bit, []).append(y)
         else:
-            cut = outer - 190 - 160
-            d.rect("GatPoly", x + 340, cut - 70, x + 8340, outer)
-            bar = (cut - 10, cut + 170)
-        for cx in range(x + 700, x + 8000, 500):
-            d.rect("Cont", cx, bar[0] + 10, cx + 160, bar[0] + 170)
-        d.rect("Metal1", x + 500, bar[0], x + 8180, bar[1])
-        self.gate_bars = getattr(self, "gate_bars", []) + [(side, direction, pya.Box(x + 500, bar[0], x + 8180, bar[1]))]
-
-    def jog(self, side, direction, drain, y, net):
-        """Metal2 from a drain strap to its trunk."""
-        d = self.d
-        trunk = self.trunk_x[net]
-        if side == "left":
-            start = drain[1] + 100
-            d.rect("Metal1", drain[0], y - 200, start + 155, y + 200)
-            d.via("Metal1", start, y)
-            d.rect("Metal2", start, y - 100, trunk + 250, y + 100)
-        elif direction > 0:
-            start = drain[0] - 100
-            d.rect("Metal1", start - 155, y - 200, drain[1], y + 200)
-            d.via("Metal1", start, y)
-            d.rect("Metal2", trunk - 250, y - 100, start, y + 100)
-        else:
-            # Below the band the right side's jogs cross the left side's, so they go on Metal4
-            start = drain[0] - 100
-            d.rect("Metal1", start - 155, y - 200, drain[1], y + 200)
-            d.stack("Metal1", "Metal4", start, y)
-            d.rect("Metal4", trunk - 190, y - 100, start, y + 100)
-            d.via("Metal3", trunk, y)
-        if side == "left" or direction > 0:
-            d.rect("Via2", trunk - 95, y - 95, trunk + 95, y + 95)
-        self.jogs.setdefault(net, []).append(y)
-
-    def tie_drain(self, side, drain, y, x):
-        """A dummy's drain goes over its own gate to the source rail."""
-        d = self.d
-        if side == "left":
-            d.rect("Metal1", drain[0], y - 200, drain[1], y + 200)
-            d.via("Metal1", (drain[0] + drain[1]) // 2, y)
-            d.rect("Metal2", x + 150, y - 100, (drain[0] + drain[1]) // 2, y + 100)
-            d.via("Metal1", x + 150, y)
-        else:
-            d.via("Metal1", (drain[0] + drain[1]) // 2, y)
-            d.rect("Metal2", (drain[0] + drain[1]) // 2, y - 100, x + 8530, y + 100)
-            d.via("Metal1", x + 8530, y)
-
-    def draw_trunks(self, taps, bridge):
-        """Metal3 trunks between each net's farthest jogs and cascode taps, on Metal5 across the core's rows."""
-        d = self.d
-        for net, x in self.trunk_x.items():
-            ys = self.jogs.get(net, []) + taps[net]
-            low, high = min(ys) - 200, max(ys) + 200
-            if high <= bridge[0] or low >= bridge[1]:
-                d.rect("Metal3", x - 100, low, x + 100, high)
-                continue
-            d.rect("Metal3", x - 100, low, x + 100, bridge[0] + 200)
-            d.rect("Metal3", x - 100, bridge[1] - 200, x + 100, high)
-            d.stack("Metal3", "Metal5", x, bridge[0])
-            d.stack("Metal3", "Metal5", x, bridge[1])
-            d.rect("Metal5", x - 100, bridge[0] - 145, x + 100, bridge[1] + 145)
+            p.rect("Metal1", x0 + 16830, plan.row_y(row), x0 + 16990, plan.row_y(end) + 400)
+        row = end + 1
+    for bit, (lower, upper) in ends.items():
+        p.rect("Metal2", plan.trunk_x[bit] - 100, lower - 100, plan.trunk_x[bit] + 100, upper + 100)
 
 
-# Band between the halves of the array
+def column_end(p, plan):
+    """Gate bar, dummy row and vbias line at the top end of a column; the bottom end is drawn flipped."""
+    x0 = plan.left
+    active = plan.top
+    dummy = plan.row_y(len(plan.rows) - 1) + 200
+
+    # Poly bar across both gate sheets
+    p.rect("GatPoly", x0 + 340, active + 80, x0 + 16720, active + 420)
+    for x in range(x0 + 700, x0 + 16400, 500):
+        p.rect("Cont", x, active + 190, x + 160, active + 350)
+    p.rect("Metal1", x0 + 500, active + 180, x0 + 16560, active + 360)
+
+    # Dummy row's shared contact to VSS
+    p.via("Metal1", x0 + 150, dummy)
+    p.via("Metal1", plan.drain_x, dummy)
+    p.via("Metal1", plan.inner_x, dummy)
+    p.rect("Metal2", x0 + 150, dummy - 100, plan.inner_x, dummy + 100)
+
+    # vbias line to the axis
+    line = active + 900
+    for x in (x0 + 4000, x0 + 12500):
+        p.rect("Metal1", x - 155, active + 180, x + 155, line)
+        p.via("Metal1", x, line)
+    p.rect("Metal2", x0 + 4000, line - 100, plan.centre, line + 100)
+    return line
+
+
+# Band of cascodes beside the centre rows, below the pair
 CASCODE_FINGERS = [1, 1, 1, 1, 2, 4, 8, 16]
 BAND_ROW = 1800
 
 
-def cascode_row(p, array, bank, bit, y):
-    """One bank's cascode of a bit, drawn for bank a and mirrored for bank b."""
-    fingers = CASCODE_FINGERS[bit]
-    riser = array.centre - 750
-    width = 300 + 940 * fingers
+def strap_level(plan, bit, rail_y):
+    """None when a source rail at rail_y can run straight onto the bit's inner contacts, else the
+    middle of the bit's row nearest to it."""
+    band = (rail_y - 155 - 180, rail_y + 155 + 180)
+    touched = [row for row in range(len(plan.rows))
+               if plan.row_y(row) < band[1] and plan.row_y(row) + 400 > band[0]]
+    if touched and all(plan.rows[row] == ("centre", bit) for row in touched):
+        return None
+    rows = [row for row in plan.centre_rows if plan.rows[row] == ("centre", bit)]
+    return min((plan.row_y(row) + 200 for row in rows), key=lambda level: abs(level - rail_y))
 
-    # Keep the core node's rail short: the device ends just short of the riser
-    mos = Mos(p, "nmos", f"{0.15 * fingers:.2f}u", "0.5u", fingers, riser - 600 - width, y)
+
+def cascode_row(p, plan, bit, y):
+    """One cascode device of a bank; returns its gate contact for the driver line.
+
+    Bits 0 to 3 start next to the column, so their short source rails reach the units' strap; bits 4 to 7
+    end next to the riser and reach their trunks on Metal3.
+    """
+    fingers = min(CASCODE_FINGERS[bit], 8)        # bit 7 takes two rows
+    width = 300 + 940 * fingers
+    x = plan.band_left if bit < 4 else plan.riser - 600 - width
+    mos = Mos(p, "nmos", f"{0.15 * fingers:.2f}u", "0.5u", fingers, x, y)
 
     # Drains to the core node's riser
     drain_y = y + 150
     for box in mos.drains:
         p.via("Metal1", Mos.centre(box)[0], drain_y)
-    p.rect("Metal2", Mos.centre(mos.drains[0])[0] - 145, drain_y - 100, riser + 150, drain_y + 100)
-    p.rect("Via2", riser - 95, drain_y - 95, riser + 95, drain_y + 95)
+    p.rect("Metal2", Mos.centre(mos.drains[0])[0] - 145, drain_y - 100, plan.riser + 150, drain_y + 100)
+    p.rect("Via2", plan.riser - 95, drain_y - 95, plan.riser + 95, drain_y + 95)
 
-    # Sources to the bit's trunk
+    # Sources to the bit's strap or trunk
     rail = (y - 605, y - 295)
-    trunk = array.trunk_x[f"sa{bit}"]
     for box in mos.sources:
         p.rect("Metal1", box.left, rail[0], box.right, box.bottom)
-    p.rect("Metal1", min(mos.sources[0].left, trunk - 145), rail[0], max(mos.sources[-1].right, trunk + 145), rail[1])
-    p.stack("Metal1", "Metal3", trunk, (rail[0] + rail[1]) // 2)
+    rail_y = (rail[0] + rail[1]) // 2
+    if bit < 4:
+        level = strap_level(plan, bit, rail_y)
+        if level is None:
+            p.rect("Metal1", plan.left + 16830, rail[0], mos.sources[-1].right, rail[1])
+        else:
+            # Step outside the column to the nearest of the bit's rows
+            p.rect("Metal1", plan.jog_x - 80, rail[0], mos.sources[-1].right, rail[1])
+            p.rect("Metal1", plan.jog_x - 80, min(level, rail_y) - 80, plan.jog_x + 80, max(level, rail_y) + 80)
+            p.rect("Metal1", plan.left + 16830, level - 80, plan.jog_x + 80, level + 80)
+    else:
+        source_x = Mos.centre(mos.sources[0])[0]
+        p.rect("Metal1", mos.sources[0].left, rail[0], mos.sources[-1].right, rail[1])
+        p.stack("Metal1", "Metal3", source_x, rail_y)
+        trunk = plan.trunk_x[bit]
+        p.rect("Metal3", trunk - 190, rail_y - 100, source_x + 190, rail_y + 100)
+        p.via("Metal2", trunk, rail_y)
 
-    # Gate to the bit's driver line
-    gate_x = array.left + 1400 + 850 * bit
+    # Gate contact at the bar's left end
     bar = mos.bar
-    p.rect("Metal1", min(bar.left, gate_x - 145), bar.bottom, max(bar.right, gate_x + 145), bar.top)
-    gate_y = (bar.bottom + bar.top) // 2
+    gate_x, gate_y = bar.left + 155, (bar.bottom + bar.top) // 2
     p.stack("Metal1", "Metal4", gate_x, gate_y)
     return gate_x, gate_y
 
@@ -530,21 +525,24 @@ def risers(d, array, low, rails):
         frame.via("Metal2", c - 1500, rails["joint"])
 
 
-# Trim bit inverters and cascode gate drivers of one bank
-def logic_block(p, array, bank, y):
-    """Drawn for bank a above the array; bank b is the same turned about the array's centre.
 
-    Returns the Metal4 jog of each bit's driver line and the rails' heights.
+# Trim bit inverters and cascode gate drivers of one bank
+def logic_block(p, plan, bank, bits, y):
+    """Bit inverters and cascode drivers of the given bits in one row, drawn for bank a above the array.
+
+    The rails run on to the axis, where they meet bank b's. Returns the Metal4 jog of each bit's driver
+    line and the rails' heights.
     """
     vss = (y - 540, y - 360)
     driver_y = y + 1500          # the drivers' PMOS gates share the NMOS gate bars
     vcasc = (driver_y + 400, driver_y + 580)
     inverter_y = driver_y + 4200
     vdd = (inverter_y + 400, inverter_y + 580)
-    x = array.left
+    x = plan.left
+    end_x = plan.centre
     jogs = {}
     right = x
-    for bit in range(BITS):
+    for index, bit in enumerate(bits):
         fingers = CASCODE_FINGERS[bit]
         inv_n = Mos(p, "nmos", "0.15u", "0.13u", 1, x, y)
         inv_p = Mos(p, "pmos", "0.15u", "0.13u", 1, x, inverter_y, gate="bottom")
@@ -593,7 +591,7 @@ def logic_block(p, array, bank, y):
                 p.via("Metal1", Mos.centre(box)[0], level)
             p.rect("Metal2", Mos.centre(mos.drains[0])[0] - 190, level - 190, end + 190, level + 190)
             p.via("Metal2", end, level)
-        jog_y = y - 1400 - 700 * bit
+        jog_y = y - 1400 - 700 * index
         top_y = Mos.centre(drv_p.drains[0])[1]
         p.rect("Metal3", end - 100, jog_y, end + 100, top_y)
         p.via("Metal3", end, jog_y)
@@ -602,114 +600,113 @@ def logic_block(p, array, bank, y):
         x = right
 
     # Rails, wells and taps
-    p.rect("Metal1", array.left - 200, vss[0], right, vss[1])
-    p.rect("Activ", array.left - 200, vss[0] - 900, right, vss[0] - 300)
-    p.rect("pSD", array.left - 230, vss[0] - 930, right + 30, vss[0] - 270)
-    p.rect("Substrate", array.left - 200, vss[0] - 900, right, vss[0] - 300)
-    p.rect("Metal1", array.left - 200, vss[0] - 850, right, vss[1])
-    for cx in range(array.left, right - 400, 500):
+    p.rect("Activ", plan.left - 200, vss[0] - 900, end_x, vss[0] - 300)
+    p.rect("pSD", plan.left - 230, vss[0] - 930, end_x, vss[0] - 270)
+    p.rect("Substrate", plan.left - 200, vss[0] - 900, end_x, vss[0] - 300)
+    p.rect("Metal1", plan.left - 200, vss[0] - 850, end_x, vss[1])
+    for cx in range(plan.left, end_x - 400, 500):
         p.rect("Cont", cx, vss[0] - 680, cx + 160, vss[0] - 520)
     for rail, base, name in ((vcasc, driver_y, "vcasc"), (vdd, inverter_y, "VDD")):
-        p.rect("Metal1", array.left - 200, rail[0], right, rail[1] + 700)
-        p.rect("Activ", array.left - 100, rail[1] + 150, right - 100, rail[1] + 650)
-        for cx in range(array.left, right - 400, 500):
+        p.rect("Metal1", plan.left - 200, rail[0], end_x, rail[1] + 700)
+        p.rect("Activ", plan.left - 100, rail[1] + 150, end_x, rail[1] + 650)
+        for cx in range(plan.left, end_x - 400, 500):
             p.rect("Cont", cx, rail[1] + 320, cx + 160, rail[1] + 480)
-        p.rect("NWell", array.left - 500, base - 600, right + 300, rail[1] + 1000)
-    p.rect("pSD", array.left - 100, driver_y - 600, right - 300, driver_y + 300)
-    p.rect("pSD", array.left - 100, inverter_y - 600, right - 300, inverter_y + 300)
+        p.rect("NWell", plan.left - 500, base - 600, end_x, rail[1] + 1000)
+    p.rect("pSD", plan.left - 100, driver_y - 600, end_x, driver_y + 300)
+    p.rect("pSD", plan.left - 100, inverter_y - 600, end_x, inverter_y + 300)
     return {"jogs": jogs, "vss": vss, "vcasc": vcasc, "vdd": vdd, "right": right, "top": vdd[1] + 1000}
+
+
+# Driver lines: bits whose logic lies above the array, then below it, each list ordered so that no line
+# crosses another on Metal4
+UPPER_BITS = [3, 2, 1, 0, 6]
+LOWER_BITS = [4, 5, 7]
+
+
+def driver_lines(p, plan, block, bits, gates, x):
+    """Metal4 from each driver's jog across to its own column line and down to the bit's cascode gates."""
+    for bit in bits:
+        end, jog_y = block["jogs"][bit]
+        p.rect("Metal4", min(x, end) - 100, jog_y - 100, max(x, end) + 100, jog_y + 100)
+        levels = [gate_y for _, gate_y in gates[bit]]
+        p.rect("Metal4", x - 100, min(levels) - 100, x + 100, jog_y + 100)
+        for gate_x, gate_y in gates[bit]:
+            p.rect("Metal4", x - 100, gate_y - 100, gate_x, gate_y + 100)
+        x += 800
 
 
 def main():
     out = ROOT / "build" / "gds" / "orcite_core.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
     d = Drawing("orcite_core")
-    print("layout: source array, band, pair and logic of orcite_core")
-    trunks = [f"sa{bit}" for bit in reversed(range(BITS))] + [f"sb{bit}" for bit in range(BITS)]
+    plan = Plan()
+    c = plan.centre
+    print("layout: bank columns, cascode band, pair and logic of orcite_core")
 
-    # Band rows above the lower half, whose top row ends at y = 0
-    rows = {bit: 1500 + (BITS - 1 - bit) * BAND_ROW for bit in range(BITS)}
-    pair_y = rows[0] + 3700
-    layout_top = pair_y + 10500
-    array = Array(d, 0, layout_top + 1500, 0, trunks)
-    mirror = Mirror(d, array.centre)
-    gates = {"a": {}, "b": {}}
-    for bit, y in rows.items():
-        gates["a"][bit] = cascode_row(d, array, "a", bit, y)
-        gates["b"][bit] = cascode_row(mirror, array, "b", bit, y)
-    rails = pair_block(d, array, pair_y)
-    risers(d, array, rows[BITS - 1] + 150, rails)
-    taps = {f"s{bank}{bit}": [y - 450] for bit, y in rows.items() for bank in "ab"}
-    array.draw_trunks(taps, (pair_y - 2200, rails["top"] + 500))
+    # Pair above the band, with the core node risers
+    pair_y = plan.band_y[-1] + 4500
+    rails = pair_block(d, plan, pair_y)
+    risers(d, plan, plan.band_y[0] + 150, rails)
 
-    # Logic of bank a above the array, of bank b turned below it
-    level = (layout_top + 1500) // 2
-    outer = array.row_y(1, DUMMY_ROW) + 400
-    logic_y = outer + 10000
-    turn = Turn(d, array.centre, level)
-    blocks = {"a": logic_block(d, array, "a", logic_y), "b": logic_block(turn, array, "b", logic_y)}
-    c = array.centre
+    logic_y = plan.top + 5500
+    for bank, upper in (("a", d), ("b", Mirror(d, c))):
+        lower = Flip(upper, plan.level)
 
-    # Driver lines from the cascode gates to the logic
-    for bank, frame in (("a", d), ("b", turn)):
-        for bit, (end, jog_y) in blocks[bank]["jogs"].items():
-            gate_x, gate_y = gates[bank][bit]
-            gate_y = gate_y if bank == "a" else 2 * level - gate_y
-            frame.rect("Metal4", gate_x - 100, gate_y, gate_x + 100, jog_y + 100)
-            frame.rect("Metal4", gate_x - 100, jog_y - 100, end + 100, jog_y + 100)
+        # Units, their ends and the substrate tie beside them
+        bank_column(upper, plan)
+        vbias_line = column_end(upper, plan)
+        column_end(lower, plan)
+        upper.rect("Activ", plan.tie, 0, plan.tie + TIE, plan.top)
+        upper.rect("pSD", plan.tie - 30, -30, plan.tie + TIE + 30, plan.top + 30)
+        upper.rect("Substrate", plan.tie, 0, plan.tie + TIE, plan.top)
+        for y in range(200, plan.top - 200, 500):
+            upper.rect("Cont", plan.tie + 220, y, plan.tie + 380, y + 160)
 
-    # Substrate ties through the band and on to the logic's ground rails
-    high = array.row_y(1, 0)
-    for tie in (array.tie_left, array.tie_right):
-        d.rect("Activ", tie, 0, tie + TIE, high)
-        d.rect("pSD", tie - 30, -30, tie + TIE + 30, high + 30)
-        d.rect("Substrate", tie, 0, tie + TIE, high)
-        for y in range(200, high - 200, 500):
-            d.rect("Cont", tie + 220, y, tie + 380, y + 160)
-        d.rect("Metal1", tie + 50, 0, tie + TIE - 50, high)
-    top_rail = blocks["a"]["vss"]
-    d.rect("Metal1", array.tie_left + 50, array.row_y(1, DUMMY_ROW) + 400, array.tie_left + TIE - 50, top_rail[1])
-    d.rect("Metal1", array.tie_left + 50, top_rail[0], array.left, top_rail[1])
-    turn.rect("Metal1", array.tie_left + 50, array.row_y(1, DUMMY_ROW) + 400, array.tie_left + TIE - 50, top_rail[1])
-    turn.rect("Metal1", array.tie_left + 50, top_rail[0], array.left, top_rail[1])
-    d.rect("Metal2", array.tie_left + 150, 250, array.tie_right + TIE - 150, 450)
-    d.via("Metal1", array.tie_left + TIE // 2, 350)
-    d.via("Metal1", array.tie_right + TIE // 2, 350)
-    d.label("Metal1", "VSS", array.tie_left + TIE // 2, 1000)
+        # Cascodes
+        gates = {}
+        for bit, y in zip(plan.band_bits, plan.band_y):
+            gates.setdefault(bit, []).append(cascode_row(upper, plan, bit, y))
 
-    # Gate sheets to vbias
-    riser = {"vbias": array.tie_left - 1800, "VDD": array.tie_left - 3000, "vcasc": array.tie_left - 4200}
-    bars = {(side, direction): box for side, direction, box in array.gate_bars}
-    ends = []
-    for direction in (1, -1):
-        left, right = bars[("left", direction)], bars[("right", direction)]
-        y = left.top + 600 if direction > 0 else left.bottom - 600
-        for x in (left.left + 300, right.right - 300):
-            d.rect("Metal1", x - 155, min(y, left.top), x + 155, max(y, left.bottom))
-            d.via("Metal1", x, y)
-        d.rect("Metal2", riser["vbias"] - 190, y - 100, right.right - 300, y + 100)
-        d.stack("Metal2", "Metal5", riser["vbias"], y)
-        ends.append(y)
-        if direction > 0:
-            d.label("Metal2", "vbias", left.left + 300, y)
-    d.rect("Metal5", riser["vbias"] - 200, min(ends), riser["vbias"] + 200, max(ends))
+        # Logic above and below the array, its ground rails on to the tie
+        blocks = {}
+        for frame, bits, name in ((upper, UPPER_BITS, "upper"), (lower, LOWER_BITS, "lower")):
+            block = logic_block(frame, plan, bank, bits, logic_y)
+            frame.rect("Metal1", plan.tie + 50, plan.top, plan.tie + TIE - 50, block["vss"][1])
+            frame.rect("Metal1", plan.tie + 50, block["vss"][0] - 850, plan.left, block["vss"][1])
+            blocks[name] = block
+        driver_lines(upper, plan, blocks["upper"], UPPER_BITS, gates, plan.left + 1000)
+        flipped = {bit: [(x, 2 * plan.level - y) for x, y in gates[bit]] for bit in LOWER_BITS}
+        driver_lines(lower, plan, blocks["lower"], LOWER_BITS, flipped, plan.left + 5000)
 
-    # Supplies of the logic to risers beside the array, joined across the band
-    band_lines = {"VDD": rails["top"] + 600, "vcasc": rails["top"] + 1300}
-    for name, line_y in band_lines.items():
-        d.rect("Metal2", riser[name] - 190, line_y - 100, 2 * c - riser[name] + 190, line_y + 100)
-        d.stack("Metal2", "Metal5", riser[name], line_y)
-        d.stack("Metal2", "Metal5", 2 * c - riser[name], line_y)
-    d.via("Metal1", rails["vdd_x"], rails["vdd"])
-    d.rect("Metal2", rails["vdd_x"] - 190, rails["vdd"], rails["vdd_x"] + 190, band_lines["VDD"])
-    for bank, frame in (("a", d), ("b", turn)):
-        block = blocks[bank]
-        for name, rail, x in (("VDD", block["vdd"], riser["VDD"]), ("vcasc", block["vcasc"], 2 * c - riser["vcasc"])):
-            frame.rect("Metal1", min(x, array.left) - 190, rail[0], max(x, block["right"]) + 190, rail[1])
-            frame.stack("Metal1", "Metal5", x, (rail[0] + rail[1]) // 2)
-            line = band_lines[name] if bank == "a" else 2 * level - band_lines[name]
-            frame.rect("Metal5", x - 200, line, x + 200, (rail[0] + rail[1]) // 2)
-    d.label("Metal1", "vcasc", 2 * c - riser["vcasc"], sum(blocks["a"]["vcasc"]) // 2)
+        # VDD and vcasc risers on Metal5 between the upper and lower logic, VDD also to the pair
+        for name, x in (("vdd", c - 1000), ("vcasc", c - 2000)):
+            rail = blocks["upper"][name]
+            y = (rail[0] + rail[1]) // 2
+            upper.stack("Metal1", "Metal5", x, y)
+            lower.stack("Metal1", "Metal5", x, y)
+            upper.rect("Metal5", x - 200, 2 * plan.level - y, x + 200, y)
+        upper.stack("Metal1", "Metal5", c - 1000, rails["vdd"])
+        if bank == "a":
+            d.label("Metal2", "vbias", plan.left + 4000, vbias_line)
+            d.label("Metal1", "VSS", plan.tie + TIE // 2, plan.top // 2)
+            vcasc = blocks["upper"]["vcasc"]
+            d.label("Metal1", "vcasc", c - 2000, (vcasc[0] + vcasc[1]) // 2)
+
+    # Substrate ties between the band and the pair, and beside the pair
+    y = plan.band_y[-1] + 1500
+    for frame in (d, Mirror(d, c)):
+        frame.rect("Activ", plan.right + 700, y, c, y + 600)
+        frame.rect("Activ", plan.tie_left, y, plan.tie_left + TIE, rails["top"])
+        frame.rect("pSD", plan.right + 670, y - 30, c, y + 630)
+        frame.rect("pSD", plan.tie_left - 30, y - 30, plan.tie_left + TIE + 30, rails["top"] + 30)
+        frame.rect("Substrate", plan.right + 700, y, c, y + 600)
+        frame.rect("Substrate", plan.tie_left, y, plan.tie_left + TIE, rails["top"])
+        for x in range(plan.right + 900, c - 300, 500):
+            frame.rect("Cont", x, y + 220, x + 160, y + 380)
+        for level in range(y + 700, rails["top"] - 300, 500):
+            frame.rect("Cont", plan.tie_left + 220, level, plan.tie_left + 380, level + 160)
+        frame.rect("Metal1", plan.left + 16830, y + 50, c, y + 550)
+        frame.rect("Metal1", plan.tie_left + 50, y + 50, plan.tie_left + TIE - 50, rails["top"])
 
     # Write the GDS and its picture
     d.layout.write(str(out))

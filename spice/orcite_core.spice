@@ -21,11 +21,12 @@ XMRB out_b pre_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps
 XMF tail foot VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 
 * Dummy units
-* The source array holds fourteen more 0.4 x 8 um units on the shared vbias
-* gate sheet, with drain and source at VSS. One ends each column, so that every
-* unit sees the same neighbours, and the rest sit between the low bits' rows
-* to keep their drain jogs apart.
-XMDU VSS vbias VSS VSS sg13_lv_nmos w=5.6u l=8u ng=14 as=1.184p ad=1.064p ps=12.32u pd=10.92u
+* Each bank column holds nineteen more 0.4 x 8 um fingers on the shared vbias
+* gate sheets, with drain and source at VSS: a two-finger row at each end, and
+* the outer finger of each of the fifteen centre rows, whose inner finger holds
+* a unit of bits 0 to 3. Source is the fingers' own outer contacts, drain their
+* middle contacts, of which a centre row's dummy has half.
+XMDU VSS vbias VSS VSS sg13_lv_nmos w=15.2u l=8u ng=38 as=5.168p ad=2.888p ps=56.24u pd=29.64u
 
 * Trim banks
 XTA VDD VSS out_a vbias vcasc trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_a6 trim_a7 orcite_trim
