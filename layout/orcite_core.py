@@ -221,9 +221,10 @@ class Plan:
         self.right = self.left + PITCH
         self.drain_x = self.left + 8530
         self.inner_x = self.left + 16910
-        self.trunk_x = {bit: self.drain_x + 1000 * (bit - 3) for bit in range(4, BITS)}
+        # Trunks move further apart with the bit, since the long trunks of the high bits couple most
+        self.trunk_x = {bit: self.drain_x + offset for bit, offset in ((4, 1000), (5, 2200), (6, 3600), (7, 5200))}
         self.jog_x = self.right + 300
-        self.band_left = self.right + 1000
+        self.band_left = self.right + 700
         self.riser = self.band_left + 7820 + 600
         self.centre = self.riser + 750
         self.tie_left = self.centre - 7400        # tie beside the pair, where the footer sources land
@@ -334,12 +335,12 @@ def strap_level(plan, bit, rail_y):
 def cascode_row(p, plan, bit, y):
     """One cascode device of a bank; returns its gate contact for the driver line.
 
-    Bits 0 to 3 start next to the column, so their short source rails reach the units' strap; bits 4 to 7
-    end next to the riser and reach their trunks on Metal3.
+    Bits 0 to 5 start next to the column, so their source rails to the units' strap or the trunks stay
+    short; bits 6 and 7 fill the band's width. Bits 4 to 7 reach their trunks on Metal3.
     """
     fingers = min(CASCODE_FINGERS[bit], 8)        # bit 7 takes two rows
     width = 300 + 940 * fingers
-    x = plan.band_left if bit < 4 else plan.riser - 600 - width
+    x = plan.band_left if bit < 6 else plan.riser - 600 - width
     mos = Mos(p, "nmos", f"{0.15 * fingers:.2f}u", "0.5u", fingers, x, y)
 
     # Drains to the core node's riser
