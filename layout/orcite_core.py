@@ -23,7 +23,6 @@ VIAS = ["Via1", "Via2", "Via3", "Via4"]
 # Source unit
 UNIT_L = "8u"
 ROW = 610          # Act.b space between rows of 0.4 um units
-BITS = 8
 
 
 class Drawing:
@@ -251,7 +250,7 @@ def bank_column(p, plan):
     for row in range(len(rows)):
         p.place(unit, pya.Trans(x0, plan.row_y(row)))
 
-    # Outer VSS strap, joined to the tie
+    # Outer VSS strap to the tie
     p.rect("Metal1", plan.tie + 50, 0, x0 + 230, plan.top)
 
     # Inner VSS straps above and below the centre rows
@@ -266,7 +265,7 @@ def bank_column(p, plan):
     p.rect("Metal2", x0 + 150, middle - 100, plan.drain_x, middle + 100)
     p.via("Metal1", x0 + 150, middle)
 
-    # Drain strap of each block of bits 4 to 7 and a jog from its inner row to the bit's trunk
+    # Drain straps, each jogged from its inner row to the bit's trunk
     ends = {}
     row = 1
     while row < len(rows) - 1:
@@ -618,8 +617,8 @@ def logic_block(p, plan, bank, bits, y):
     return {"jogs": jogs, "vss": vss, "vcasc": vcasc, "vdd": vdd, "right": right, "top": vdd[1] + 1000}
 
 
-# Driver lines: bits whose logic lies above the array, then below it, each list ordered so that no line
-# crosses another on Metal4
+# Bits whose logic lies above and below the array. Each list is ordered so that no driver line crosses
+# another on Metal4.
 UPPER_BITS = [3, 2, 1, 0, 6]
 LOWER_BITS = [4, 5, 7]
 
@@ -653,7 +652,7 @@ def main():
     for bank, upper in (("a", d), ("b", Mirror(d, c))):
         lower = Flip(upper, plan.level)
 
-        # Units, their ends and the substrate tie beside them
+        # Units, column ends and tie
         bank_column(upper, plan)
         vbias_line = column_end(upper, plan)
         column_end(lower, plan)
@@ -668,7 +667,7 @@ def main():
         for bit, y in zip(plan.band_bits, plan.band_y):
             gates.setdefault(bit, []).append(cascode_row(upper, plan, bit, y))
 
-        # Logic above and below the array, its ground rails on to the tie
+        # Logic above and below the array
         blocks = {}
         for frame, bits, name in ((upper, UPPER_BITS, "upper"), (lower, LOWER_BITS, "lower")):
             block = logic_block(frame, plan, bank, bits, logic_y)
@@ -679,7 +678,7 @@ def main():
         flipped = {bit: [(x, 2 * plan.level - y) for x, y in gates[bit]] for bit in LOWER_BITS}
         driver_lines(lower, plan, blocks["lower"], LOWER_BITS, flipped, plan.left + 5000)
 
-        # VDD and vcasc risers on Metal5 between the upper and lower logic, VDD also to the pair
+        # Supply risers on Metal5
         for name, x in (("vdd", c - 1000), ("vcasc", c - 2000)):
             rail = blocks["upper"][name]
             y = (rail[0] + rail[1]) // 2
@@ -693,7 +692,7 @@ def main():
             vcasc = blocks["upper"]["vcasc"]
             d.label("Metal1", "vcasc", c - 2000, (vcasc[0] + vcasc[1]) // 2)
 
-    # Substrate ties between the band and the pair, and beside the pair
+    # Substrate ties by the band and the pair
     y = plan.band_y[-1] + 1500
     for frame in (d, Mirror(d, c)):
         frame.rect("Activ", plan.right + 700, y, c, y + 600)
