@@ -729,7 +729,7 @@ def picture(gds, png):
     view.load_layer_props(str(KIT.parent / "tech" / "sg13g2.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(png), 480, 900)
+    view.save_image(str(png), 400, 750)
     print(f"wrote {png}")
 
 
