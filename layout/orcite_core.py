@@ -224,8 +224,8 @@ class Plan:
         self.trunk_x = {bit: self.drain_x + offset for bit, offset in ((4, 1000), (5, 2200), (6, 3600), (7, 5200))}
         self.jog_x = self.right + 300
         self.band_left = self.right + 700
-        self.riser = self.band_left + 7820 + 600
-        self.centre = self.riser + 750
+        self.riser = self.band_left + 1090          # over every cascode's first drain
+        self.centre = self.band_left + 7820 + 1350
         self.tie_left = self.centre - 7400        # tie beside the pair, where the footer sources land
         self.top = self.row_y(len(self.rows) - 1) + 400
         self.level = self.top // 2                # centre line of the array
@@ -334,19 +334,18 @@ def strap_level(plan, bit, rail_y):
 def cascode_row(p, plan, bit, y):
     """One cascode device of a bank; returns its gate contact for the driver line.
 
-    Bits 0 to 5 start next to the column, so their source rails to the units' strap or the trunks stay
-    short; bits 6 and 7 fill the band's width. Bits 4 to 7 reach their trunks on Metal3.
+    Every cascode starts next to the column, so its source rail to the units' strap or the bit's trunk
+    stays short and its first drain lies under the core node's riser. Bits 4 to 7 reach their trunks on
+    Metal3.
     """
     fingers = min(CASCODE_FINGERS[bit], 8)        # bit 7 takes two rows
-    width = 300 + 940 * fingers
-    x = plan.band_left if bit < 6 else plan.riser - 600 - width
-    mos = Mos(p, "nmos", f"{0.15 * fingers:.2f}u", "0.5u", fingers, x, y)
+    mos = Mos(p, "nmos", f"{0.15 * fingers:.2f}u", "0.5u", fingers, plan.band_left, y)
 
     # Drains to the core node's riser
     drain_y = y + 150
     for box in mos.drains:
         p.via("Metal1", Mos.centre(box)[0], drain_y)
-    p.rect("Metal2", Mos.centre(mos.drains[0])[0] - 145, drain_y - 100, plan.riser + 150, drain_y + 100)
+    p.rect("Metal2", plan.riser - 145, drain_y - 100, Mos.centre(mos.drains[-1])[0] + 145, drain_y + 100)
     p.rect("Via2", plan.riser - 95, drain_y - 95, plan.riser + 95, drain_y + 95)
 
     # Sources to the bit's strap or trunk
@@ -513,17 +512,21 @@ def pair_block(d, array, y):
     d.label("Metal4", "pre_n", c, rows["pre"][1])
     d.label("Metal1", "VDD", c, rows["vdd"])
     return {"top": rows["top"], "vdd": rows["vdd"], "vdd_x": rows["vdd_x"], "joint": rows["joint"],
-            "bottom": rows["n2"] - 2000}
+            "foot": rows["foot"], "bottom": rows["n2"] - 2000}
 
 
-def risers(d, array, low, rails):
-    """Core node risers from the cascode rows up the channel to each node's line."""
-    c = array.centre
+def risers(d, plan, low, rails):
+    """Core node risers from the cascodes' first drains up to each node's line.
+
+    The riser turns below the footer's gate line and meets the node's line, extended down to it.
+    """
+    c = plan.centre
+    turn = rails["foot"][1] - 600
     for frame in (d, Mirror(d, c)):
-        frame.rect("Metal3", c - 850, low - 200, c - 650, rails["joint"] + 100)
-        frame.rect("Metal3", c - 1690, rails["joint"] - 190, c - 650, rails["joint"] + 190)
-        frame.via("Metal2", c - 1500, rails["joint"])
-
+        frame.rect("Metal3", plan.riser - 100, low - 200, plan.riser + 100, turn + 100)
+        frame.rect("Metal3", plan.riser - 100, turn - 100, c - 1500, turn + 100)
+        frame.via("Metal2", c - 1500, turn)
+        frame.rect("Metal2", c - 1600, turn, c - 1400, rails["joint"])
 
 
 # Trim bit inverters and cascode gate drivers of one bank
@@ -679,18 +682,19 @@ def main():
         driver_lines(lower, plan, blocks["lower"], LOWER_BITS, flipped, plan.left + 5000)
 
         # Supply risers on Metal5
-        for name, x in (("vdd", c - 1000), ("vcasc", c - 2000)):
+        for name, x in (("vdd", c - 1200), ("vcasc", c - 400)):
             rail = blocks["upper"][name]
             y = (rail[0] + rail[1]) // 2
             upper.stack("Metal1", "Metal5", x, y)
             lower.stack("Metal1", "Metal5", x, y)
             upper.rect("Metal5", x - 200, 2 * plan.level - y, x + 200, y)
-        upper.stack("Metal1", "Metal5", c - 1000, rails["vdd"])
+        upper.stack("Metal1", "Metal5", rails["vdd_x"], rails["vdd"])
+        upper.rect("Metal5", rails["vdd_x"] - 200, rails["vdd"] - 200, c - 1200, rails["vdd"] + 200)
         if bank == "a":
             d.label("Metal2", "vbias", plan.left + 4000, vbias_line)
             d.label("Metal1", "VSS", plan.tie + TIE // 2, plan.top // 2)
             vcasc = blocks["upper"]["vcasc"]
-            d.label("Metal1", "vcasc", c - 2000, (vcasc[0] + vcasc[1]) // 2)
+            d.label("Metal1", "vcasc", c - 400, (vcasc[0] + vcasc[1]) // 2)
 
     # Substrate ties by the band and the pair
     y = plan.band_y[-1] + 1500
