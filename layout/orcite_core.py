@@ -681,15 +681,16 @@ def main():
         flipped = {bit: [(x, 2 * plan.level - y) for x, y in gates[bit]] for bit in LOWER_BITS}
         driver_lines(lower, plan, blocks["lower"], LOWER_BITS, flipped, plan.left + 5000)
 
-        # Supply risers on Metal5
-        for name, x in (("vdd", c - 1200), ("vcasc", c - 400)):
+        # Supply risers on Metal5 outside the ties, clear of the core nodes
+        for name, x in (("vdd", plan.tie - 1500), ("vcasc", plan.tie - 2700)):
             rail = blocks["upper"][name]
             y = (rail[0] + rail[1]) // 2
-            upper.stack("Metal1", "Metal5", x, y)
-            lower.stack("Metal1", "Metal5", x, y)
+            for frame in (upper, lower):
+                frame.rect("Metal1", x - 190, rail[0], plan.left, rail[1])
+                frame.stack("Metal1", "Metal5", x, y)
             upper.rect("Metal5", x - 200, 2 * plan.level - y, x + 200, y)
         upper.stack("Metal1", "Metal5", rails["vdd_x"], rails["vdd"])
-        upper.rect("Metal5", rails["vdd_x"] - 200, rails["vdd"] - 200, c - 1200, rails["vdd"] + 200)
+        upper.rect("Metal5", plan.tie - 1700, rails["vdd"] - 200, rails["vdd_x"] + 200, rails["vdd"] + 200)
         if bank == "a":
             d.label("Metal2", "vbias", plan.left + 4000, vbias_line)
             d.label("Metal1", "VSS", plan.tie + TIE // 2, plan.top // 2)
