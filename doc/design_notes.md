@@ -607,16 +607,55 @@ bridges in which each node crosses once on Metal3 and once on Metal4. The footer
 1 um halves. out_a and out_b now carry 13.8 and 13.6 fF, but 4.1 fF of that lies between them,
 against 1.6 fF before, so LSB/sigma_n rose from 0.249 to 0.284 at tt.
 
+The mirrored pair block did not remove the offset. With a DC offset of zero the nominal flip code
+stayed at +48 (tt) and +84 (ss_cold), and with the compact banks below at +50 and +89 (trim bench,
+nominal process, attempt 4), because both nodes became smaller. Magic's extraction of either layout
+gives pre_n 0.49 fF to out_a and 0.19 fF to out_b, the only large unequal coupling to a clocked
+line (VDD, foot and vbias couple to both nodes within 0.02 fF). pre_n rises at the end of the
+precharge, so it lifts out_a more than out_b, and out_a then needs more of bank A to resolve low,
+as the positive flip codes show. The pre_n line on Metal4 runs across the pair block 0.38 um from the
+Metal4 bridge of out_a and 1.58 um from that of out_b (measured on the GDS). Drawing the clock lines mirror-exact to both nodes is
+not done yet.
+
 ### Source nodes too slow to recover at ss_cold
 Each bit's source node recovers through its cascode with a time constant of its capacitance times
 n kT/q over the bit's current. At ss_cold the unit current is a quarter of that at tt, so a node that
 is twice the schematic's capacitance leaves bit 7 2.7 units away from its level after the 10 ns
-precharge, where the schematic left 0.06. The drawn units each have their own drain, where the
-schematic's bit device shares one drain between two fingers, and the common-centroid spread adds a
-trunk and jogs to every bit. The trim bench at ss_cold on the extracted core gives
-recovery_memory_over_noise 2.85 and tau_bit0_ns 14, against 0.23 and 4.8 at tt. A bank that meets the memory
-row needs each bit's units to share drains and to sit beside its cascode, which the array as drawn
-does not do.
+precharge, where the schematic left 0.06. In the first drawn core each unit had its own drain and
+the common-centroid spread of both banks over four quadrants added a trunk and jogs to every bit:
+the trim bench at ss_cold gave recovery_memory_over_noise 2.85 and tau_bit0_ns 14, against 0.23 and
+4.8 at tt, and the memory row reached 4.57 sigma_n. The dummy rows between the low bits' jogs (Source
+nodes coupled through neighbouring jogs) were the first attempt on it. The banks were then redrawn
+compact, each one column of two-finger rows with shared drains about its own centre line, and four
+more variants of that column were measured:
+
+| Attempt | Change | Source nodes s0 to s7, extracted (fF) | out_a, between out_a and out_b (fF) | ss_cold: tau_bit0_ns, recovery, memory | tt: recovery, memory |
+|---|---|---|---|---|---|
+| four quadrants with dummy rows | first drawn core | 3.4 to 25 | 13.8, 4.1 | 14, 2.85, 4.57 (sample 12) | 0.23, 0.18 |
+| 1 | one compact column a bank, bits 4 to 7 in halves above and below the centre rows, bits 0 to 3 on the inner fingers of the centre rows, bank B the mirror of bank A | 0.29 to 13.3 | 14.3, 4.1 | 3.03, 0.227, 0.556 | 1.3e-4, 0.021 |
+| 2 | cascodes of bits 4 and 5 next to the column, trunks further apart | 0.26 to 12.9 | 14.3, 4.1 | 2.94, 0.189, 0.489 | 7.2e-5, 0.022 |
+| 3 | core node risers over the cascodes' first drains, every cascode starting at the column | 0.27 to 12.9 | 13.6, 3.4 | 2.96, 0.183, 0.653 | 7.1e-5, 0.025 |
+| 4 (kept) | VDD and vcasc risers outside the columns' ties, no supply line over the pair's node lines | 0.27 to 12.9 | 13.2, 3.4 | 2.96, 0.181, 0.500 | 7.0e-5, 0.033 |
+| 5 (dropped) | cascode gate contacts moved away from the riser | 0.32 to 12.9 | 12.8 | 3.13, 0.187, 0.511 | 8.8e-5, 0.027 |
+
+The capacitances are sums of the capacitors on each node of bank A in Magic's extraction, and bank B's
+nodes equal them. The figures come from the trim bench on the extracted core at nominal process
+(`signoff sim signoff/orcite.toml trim --corner ss_cold --samples 0`, and `--corner tt`), except the
+first row, which is the whole run of the first drawn core; memory is memory_over_noise in sigma_n.
+Attempt 5 slowed the low bits more than it saved on out_a. A top run at ss_cold, nominal process,
+gave a residual of 14.5 sigma_n on the first drawn core and 4.05, 3.30 and 2.90 sigma_n on attempts
+2, 3 and 4 (`signoff sim signoff/orcite.toml top --corner ss_cold --samples 0`).
+
+The compact column cut the low bits' nodes by ten to twenty times and the high bits' by about half,
+so the recovery memory at tt is negligible. At ss_cold it is still 0.18 sigma_n against the budget
+of 0.05, because what is left on bits 4 to 7 is the devices' own capacitance, about 0.2 fF a unit
+(units, cascode and shared drain strap), which at 5.9 nA a unit alone gives a time constant of about
+1 ns and leaves 0.14 to 0.19 units per bit at the release. No layout of the present unit and current
+can remove that. The memory row at ss_cold (0.50 sigma_n) is larger still than the recovery sum,
+so part of it comes through vbias and vcasc, whose settling after the release also limits the
+residual (vcasc within 1% only 2.5 us after the release in the top run of attempt 4). The next step
+is the third revision's unit current, 2.5 to 2.9 times the present one with the wider pair, which
+divides every time constant by the same factor, and a bias that is settled at the release.
 
 ## Trim bias figures
 
