@@ -147,13 +147,11 @@ def trim_ports():
 
 # Balanced point
 
-def balanced_point(run):
-    """Equilibria, step currents and noise of orcite_analog at the balanced point."""
-    sweep_volts = 0.3
-    sweep_step = 2e-3
-    lines = [
+def balance_circuit(clock):
+    """Deck lines of orcite_analog_probe with the forced difference VD, the test currents and the trim codes as parameters."""
+    return [
         "VSUP vdd 0 {vdd}",
-        "VCLK clk 0 0",
+        f"VCLK clk 0 {clock}",
         "VRST rst_n 0 {vdd}",
         *[f"VTA{k} ta{k} 0 {{vdd*ba{k}}}" for k in range(BIT_COUNT)],
         *[f"VTB{k} tb{k} 0 {{vdd*bb{k}}}" for k in range(BIT_COUNT)],
@@ -163,9 +161,52 @@ def balanced_point(run):
         "ITESTB out_b 0 0",
         f"X1 vdd 0 clk rst_n {trim_ports()} bit out_a out_b orcite_analog_probe",
         NODE_TIES,
-        ".control",
-        "set num_threads=1",
     ]
+
+
+def bias_nodes(vectors):
+    """{node: level} of vbias, vcasc and every node of orcite_bias's own level among the vectors of an operating point."""
+    levels = {}
+    for name, values in vectors.items():
+        match = re.fullmatch(r"v\((x1\.(?:vbias|vcasc|xbias\.[^.#()]+))\)", name)
+        if match:
+            levels[match.group(1)] = float(numpy.ravel(values)[-1])
+    missing = [node for node in ("x1.vbias", "x1.vcasc") if node not in levels]
+    if missing:
+        raise RuntimeError(f"the start operating point has no {', '.join(missing)}")
+    wrong = [node for node, level in levels.items() if not numpy.isfinite(level)]
+    if wrong:
+        raise RuntimeError(f"the start operating point has no finite level at {', '.join(wrong)}")
+    return levels
+
+
+def nodeset_lines(levels, per_line=6):
+    """.nodeset lines for {node: level}, a few nodes a line."""
+    if not levels:
+        raise RuntimeError("no nodes to set")
+    items = [f"v({node})={level:.9g}" for node, level in levels.items()]
+    lines = [" ".join(items[k:k + per_line]) for k in range(0, len(items), per_line)]
+    return [".nodeset " + lines[0], *("+ " + line for line in lines[1:])]
+
+
+def bias_start(run):
+    """Levels of the bias nodes at code 0 with the clock high, where the precharged core has one DC solution."""
+    lines = [*balance_circuit("{vdd}"), ".control", "set num_threads=1", "op", "write start.raw", ".endc"]
+    run.simulate("start", "\n".join(lines))
+    return bias_nodes(measure.read_raw(run.folder / "start.raw"))
+
+
+def balanced_point(run):
+    """Equilibria, step currents and noise of orcite_analog at the balanced point."""
+    sweep_volts = 0.3
+    sweep_step = 2e-3
+
+    # Start every operating point from the bias levels of the precharged core
+    # With rst_n high, nodes of orcite_bias such as follow_top, copy_pull and help_drain_a sit
+    # between two switches that are off, on femtoamperes of leakage and the 1 TOhm ties. From
+    # ngspice's own start Newton fails on them at ss_cold with mismatch, and so does gmin stepping.
+    start = bias_start(run)
+    lines = [*balance_circuit(0), *nodeset_lines(start), ".control", "set num_threads=1"]
 
     # Sweep the forced difference at codes 0, +255 and -255
     def set_code(code):
@@ -213,6 +254,7 @@ def balanced_point(run):
     steps = measure.figures(text, names)
     biases = measure.figures(text, [f"bias_{bank}{k}" for bank in "ab" for k in range(BIT_COUNT)] + ["bias_zero"])
     check_bias_level(biases, result["bias_levels"][0], "the step operating points")
+    check_bias_level({"bias_start": start["x1.vbias"]}, result["bias_levels"][0], "the start operating point")
     zero_current = steps["step_zero"]
     result["bank_a"] = numpy.array([steps[f"step_a{k}"] - zero_current for k in range(BIT_COUNT)])
     result["bank_b"] = numpy.array([steps[f"step_b{k}"] - zero_current for k in range(BIT_COUNT)])
@@ -233,8 +275,8 @@ def balanced_point(run):
         f"VD out_a hold {v_eq:.9g}",
         "LD hold out_b 1",
         NODE_TIES,
-        f".nodeset v(out_a)={high:.9g} v(out_b)={low:.9g} v(x1.vbias)={result['bias_levels'][0]:.9g} "
-        f"v(x1.vcasc)={result['bias_levels'][1]:.9g}",
+        *nodeset_lines({**start, "out_a": high, "out_b": low, "x1.vbias": result["bias_levels"][0],
+                        "x1.vcasc": result["bias_levels"][1]}),
         ".control",
         "set num_threads=1",
         "op",

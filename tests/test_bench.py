@@ -97,6 +97,58 @@ def test_equilibrium_on_a_sweep_point():
     assert point == pytest.approx(difference[60], abs=1e-12)
 
 
+# Start of the balanced point
+
+def start_vectors():
+    return {"v(x1.vbias)": numpy.array([0.26709]), "v(x1.vcasc)": numpy.array([0.54688]),
+            "v(x1.xbias.follow_top)": numpy.array([0.43006]), "v(x1.xbias.copy_pull)": numpy.array([0.26958]),
+            "v(x1.xbias.xcb1.1)": numpy.array([0.26709]), "v(n.x1.xbias.xma.nsg13_lv_pmos#gp)": numpy.array([0.39]),
+            "v(out_a)": numpy.array([1.0]), "v(x1.xcore.tail)": numpy.array([0.0]), "i(vd)": numpy.array([0.0])}
+
+
+def test_bias_nodes_keeps_the_bias_level_only():
+    levels = orcite_bench.bias_nodes(start_vectors())
+    assert levels == {"x1.vbias": pytest.approx(0.26709), "x1.vcasc": pytest.approx(0.54688),
+                      "x1.xbias.follow_top": pytest.approx(0.43006), "x1.xbias.copy_pull": pytest.approx(0.26958)}
+
+
+def test_bias_nodes_needs_vbias_and_vcasc():
+    vectors = start_vectors()
+    del vectors["v(x1.vcasc)"]
+    with pytest.raises(RuntimeError, match="x1.vcasc"):
+        orcite_bench.bias_nodes(vectors)
+    with pytest.raises(RuntimeError):
+        orcite_bench.bias_nodes({"v(out_a)": numpy.array([1.0])})
+
+
+def test_bias_nodes_fails_on_a_level_that_is_not_finite():
+    vectors = start_vectors()
+    vectors["v(x1.xbias.follow_top)"] = numpy.array([float("nan")])
+    with pytest.raises(RuntimeError, match="follow_top"):
+        orcite_bench.bias_nodes(vectors)
+
+
+def test_nodeset_lines_split_and_continue():
+    levels = {f"x1.xbias.n{k}": 0.1 * k for k in range(8)}
+    lines = orcite_bench.nodeset_lines(levels, per_line=3)
+    assert lines[0] == ".nodeset v(x1.xbias.n0)=0 v(x1.xbias.n1)=0.1 v(x1.xbias.n2)=0.2"
+    assert lines[1].startswith("+ v(x1.xbias.n3)=0.3")
+    assert len(lines) == 3
+    assert sum(line.count("=") for line in lines) == 8
+
+
+def test_nodeset_lines_need_a_node():
+    with pytest.raises(RuntimeError):
+        orcite_bench.nodeset_lines({})
+
+
+def test_balance_circuit_sets_the_clock_only():
+    low, high = orcite_bench.balance_circuit(0), orcite_bench.balance_circuit("{vdd}")
+    assert "VCLK clk 0 0" in low and "VCLK clk 0 {vdd}" in high
+    assert [line for line in low if not line.startswith("VCLK")] == [line for line in high if not line.startswith("VCLK")]
+    assert orcite_bench.NODE_TIES in low
+
+
 # Step currents to LSB figures
 
 def balance_result(bank_a, bank_b, v_zero=0.002, v_plus=-0.05, v_minus=0.05, sigma=1e-3, share=(0.5, -0.5)):
