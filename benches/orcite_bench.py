@@ -202,9 +202,9 @@ def balanced_point(run):
     sweep_step = 2e-3
 
     # Start every operating point from the bias levels of the precharged core
-    # With rst_n high, nodes of orcite_bias such as follow_top, copy_pull and help_drain_a sit
-    # between two switches that are off, on femtoamperes of leakage and the 1 TOhm ties. From
-    # ngspice's own start Newton fails on them at ss_cold with mismatch, and so does gmin stepping.
+    # With rst_n high, 17 nodes of orcite_bias (follow_top, copy_pull and help_drain_a among them)
+    # sit between transistors that are off, held by femtoamperes of leakage against the 1 TOhm ties.
+    # From ngspice's all-zero start, Newton and gmin stepping can fail on them at ss_cold with mismatch.
     start = bias_start(run)
     lines = [*balance_circuit(0), *nodeset_lines(start), ".control", "set num_threads=1"]
 
