@@ -27,6 +27,11 @@ NODE_TIES = ".option rshunt=1e12"
 # 1000 every step operating point of the ss_cold sample 1 balance converged through gmin stepping;
 # a deck whose log shows that fallback fails (simulate below).
 NEWTON_OPTION = ".option itl1=1000"
+# Newton iterations for each point of a DC sweep and each gmin or source step, 50 by default. A
+# sweep point that runs out of them restarts from zero volts, where at ss_cold with mismatch the
+# bias nodes that only leakage holds are lost again; the schematic's ss_cold sample 1 balance fell
+# back to a transient operating point this way even from the precharged start.
+SWEEP_OPTION = ".option itl2=1000"
 # Wire load on each input that a bench drives through a resistor
 INPUT_LOAD = "20f"
 BIT_COUNT = 8
@@ -161,6 +166,7 @@ def balance_circuit(clock):
         "ITESTB out_b 0 0",
         f"X1 vdd 0 clk rst_n {trim_ports()} bit out_a out_b orcite_analog_probe",
         NODE_TIES,
+        SWEEP_OPTION,
     ]
 
 

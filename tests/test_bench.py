@@ -146,7 +146,7 @@ def test_balance_circuit_sets_the_clock_only():
     low, high = orcite_bench.balance_circuit(0), orcite_bench.balance_circuit("{vdd}")
     assert "VCLK clk 0 0" in low and "VCLK clk 0 {vdd}" in high
     assert [line for line in low if not line.startswith("VCLK")] == [line for line in high if not line.startswith("VCLK")]
-    assert orcite_bench.NODE_TIES in low
+    assert orcite_bench.NODE_TIES in low and orcite_bench.SWEEP_OPTION in low
 
 
 # Step currents to LSB figures
