@@ -21,11 +21,10 @@ NOISE_WINDOW_MOST = 8e-9
 # Tie every node to ground through 1 TOhm: the sources of switched-off bits hang on leakage alone,
 # which at ss_cold leaves a full-supply operating point too ill-conditioned for Newton
 NODE_TIES = ".option rshunt=1e12"
-# Newton iterations for an operating point. With the default 100 the kit's DC solution of the bias
-# loop at ss_cold with mismatch often gives up, and ngspice then takes the state at the end of a
-# 10 us transient as the operating point, with the 53 pF on vbias still charging near 44 mV. At
-# 1000 every step operating point of the ss_cold sample 1 balance converged through gmin stepping;
-# a deck whose log shows that fallback fails (simulate below).
+# Newton iterations for an operating point. With the default 100 the bias loop at ss_cold with
+# mismatch often gives up, and ngspice then takes the state at the end of a 10 us transient as the
+# operating point, with the 53 pF on vbias still charging; a deck whose log shows that fallback
+# fails (simulate below).
 NEWTON_OPTION = ".option itl1=1000"
 # Newton iterations for each point of a DC sweep and each gmin or source step, 50 by default. A
 # sweep point that runs out of them restarts from zero volts, where at ss_cold with mismatch the
