@@ -34,13 +34,13 @@ resolved high. `cal_code` and `ovr_code` are {side, magnitude}, where side 1 sel
 
 ![orcite_core layout](doc/orcite_core_layout.png)
 
-orcite_core is drawn (53 x 220 um): the bank's 510 unit sources fill four quadrants about a central
-band, bank A in the upper left and lower right and bank B in the other two, each bit's units in a
-group whose place mirrors its other half through the centre. The band holds the 16 cascodes, and the
-pair, precharge and footer in two mirrored halves; each bank's bit inverters and cascode drivers sit
-at one end. The core passes the kit's KLayout DRC and LVS against spice/orcite_core.spice (signoff
-run signoff/orcite_core.toml), and LU.b and the wide-metal spacing in the project's own script
-(largest distance to a substrate tie 17.95 um). The other blocks are still schematics.
+orcite_core is drawn (61.9 x 108.9 um): each bank is one compact column of two-finger unit rows
+with shared drains, bits 4 to 7 in halves above and below 15 centre rows that hold bits 0 to 3, and
+bank B is the mirror image of bank A about the pair. The cascodes sit beside the centre rows, below
+the pair block, which holds the pair, precharge and footer in two mirrored halves. The core passes
+the kit's KLayout DRC and LVS against spice/orcite_core.spice (signoff run signoff/orcite_core.toml),
+and LU.b and the wide-metal spacing in the project's own script (largest distance to a substrate tie
+17.56 um). The other blocks are still schematics.
 
 ## Results
 

@@ -45,9 +45,12 @@ calibration starts on a bias that is still moving.
 
 ## Layout
 
-orcite_core is drawn in 53 x 220 um with its ports labelled on metal: VDD, VSS, vbias, vcasc, pre_n,
-foot, out_a, out_b, trim_a0 to trim_a7 at the upper end and trim_b0 to trim_b7 at the lower end. It
-passes the kit's DRC and LVS. The other blocks are schematics with estimated wire loads between them.
+orcite_core is drawn in 61.9 x 108.9 um with its ports labelled on metal: VDD, pre_n,
+foot, out_a and out_b at the pair, vbias and vcasc at the upper end, VSS on the left substrate
+tie, trim_a0 to trim_a3 and trim_a6 at the upper left end and
+trim_a4, trim_a5 and trim_a7 at the lower left end, and the bank B bits at the mirrored places on
+the right. It passes the kit's DRC and LVS. The other blocks are schematics with estimated wire
+loads between them.
 
 ![orcite_core layout](orcite_core_layout.png)
 

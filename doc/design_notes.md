@@ -657,6 +657,28 @@ residual (vcasc within 1% only 2.5 us after the release in the top run of attemp
 is the third revision's unit current, 2.5 to 2.9 times the present one with the wider pair, which
 divides every time constant by the same factor, and a bias that is settled at the release.
 
+### Bias nodes that only leakage holds
+On the extracted core the balance deck of ss_cold sample 1 ran 532 s, needed gmin stepping at 89
+points and fell back to a transient operating point three times, so the log check failed it and
+neither bench gave figures for that sample. While `rst_n` is high, 17 nodes of `orcite_bias` lie
+between transistors that are off (follow_top, copy_pull, help_drain_a and the replica loop's nodes
+among them), and only femtoamperes of leakage against the 1 TOhm node ties set their levels. A
+second tie on every node (`gshunt=1e-12`, scratch run) moved follow_top from 430 to 345 mV and
+copy_pull from 270 to 170 mV while vbias moved by less than 1 uV. Every operating point started from
+zero volts, and every sweep point that missed convergence in 50 iterations restarted there. Newton
+and gmin stepping then had to find these nodes on femtoamperes, and the last gmin step, which
+removes a conductance as large as the ties at once, failed. On scratch decks cut from that balance
+deck (code-0 sweep alone), the bias replaced by sources at its levels converged at every point
+without gmin stepping, a nodeset of the 17 leakage-held nodes left one gmin stepping, and a nodeset
+of the other 30 bias nodes still needed 14. The balance and noise decks now set every node of
+`orcite_bias` from an operating point at code 0 with the clock high, where the precharged core has
+one DC solution, and each sweep point gets 1000 Newton iterations (`itl2`), because the schematic's
+sample 1 still fell back once from that start alone. The start's vbias is checked against the
+code-0 sweep like the step operating points. The DC solution is the same as from ngspice's own start
+where that converges (3.6 uV at most, 0.5 nV at vbias), the nominal balanced-point figures at tt and
+ff_hot are unchanged in every printed digit, and the balance deck of ss_cold sample 1 converges in
+18 s (`signoff sim signoff/orcite.toml trim top --corner ss_cold --samples 2`, first drawn core).
+
 ## Trim bias figures
 
 The figures below come from the schematic of `orcite_bias` after the static bank of the second
@@ -787,24 +809,29 @@ memory and the current check, and only its first deck carries `orcite_bias`.
 
 ## Drawn core
 
-layout/orcite_core.py draws orcite_core from the kit's PCells in 53 x 220 um. The 510 unit sources
-(0.4 x 8 um) and 14 dummy units sit in four quadrants of one column each, 131 rows of 0.61 um, on a
-shared vbias gate sheet contacted at the outer ends. Bank A fills the upper left and lower right
-quadrants and bank B the other two, and each bit's rows in one quadrant mirror its rows in the
-opposite one through the centre, so both banks share one centroid. Bit 0 lies next to the band and
-bit 7 farthest out. Each group's drains join on a Metal1 strap and leave through one jog to its
-bit's Metal3 trunk in the spine between the columns (Metal4 jogs for the right column below the
-band). The band holds one cascode row per bit, A on the left and B mirrored on the right, ending
-at the core node risers in the channel, and above them the pair block. The bit inverters and
-cascode drivers of bank A lie above the array and those of bank B, turned by 180 degrees, below it.
-Substrate ties run along both sides and under each logic block; the farthest point of any N+ area
-lies 17.95 um from a tie (LU.b, layout/rules.py), and no wide-metal spacing is violated.
+layout/orcite_core.py draws orcite_core from the kit's PCells in 61.9 x 108.9 um. Each bank is one
+column, 17.06 um wide, of 137 rows at 0.61 um, every row the kit's NMOS PCell with two 0.4 x 8 um
+fingers about one shared drain, on gate sheets contacted to vbias at the ends. From the bottom the
+column holds a dummy row, bits 7, 6, 5 and 4 (32, 16, 8 and 4 rows), 15 centre rows, the same four
+blocks in mirrored order and a dummy row, so bits 4 to 7 keep the column's centroid. Bits 0 to 3 use
+the inner finger of the centre rows (8, 4, 2 and 1 rows), and each outer finger there is a dummy
+with its middle contact at VSS (38 dummy fingers in each column). Each block's drains join on one
+Metal1 strap, and one Metal2 jog leads to the bit's trunk beside the column. The cascodes sit in a
+band beside the centre rows and below the pair block, each starting 0.7 um from the column, with
+the core node's Metal3 riser over their first drains. Bank B, its drivers, supplies and ties are
+the mirror image of bank A about the pair's axis; the pair block is the one drawn before (A over B
+and B over A with crossed bridges). The bit inverters and cascode drivers lie above and below the
+columns, and the VDD and vcasc risers run on Metal5 outside the columns' substrate ties. The
+farthest point of any N+ area lies 17.56 um from a tie (LU.b, layout/rules.py), and no wide-metal
+spacing is violated.
 
-The core passes the kit's KLayout DRC and LVS (signoff run signoff/orcite_core.toml), and the
-planted missing via on a bank source is caught by LVS. Magic's extraction (capacitance only) gives
-13.8 fF on out_a and 13.6 fF on out_b, 4.1 fF of it between them, against a pair gate capacitance
-of 3.3 to 4.6 fF (trim bench). The source nodes carry 3.4 fF (bit 0) to 25 fF (bit 7), of which
-the schematic's devices had 0.2 fF to 21 fF.
+The core passes the kit's KLayout DRC and LVS (104 devices and 24 ports, signoff run
+signoff/orcite_core.toml), and the planted missing Via2 between bank A's bit 5 cascode and its trunk
+is caught by LVS. Magic's extraction (capacitance only) gives 13.17 fF on out_a and 12.90 fF on
+out_b, 3.42 fF of it between them, against a pair gate capacitance of 3.4 fF at ss_cold and 4.2 fF
+at tt (trim bench, pair_gate_ff). Bank A's source nodes carry 0.27, 0.37, 0.44, 0.69, 3.41, 5.00,
+7.34 and 12.90 fF (bits 0 to 7), against 3.4 to 25 fF in the first drawn core, which spread both
+banks over four quadrants (Source nodes too slow to recover at ss_cold).
 
 What moved between the schematic (clean-clone CI run of the replica-precharged bias) and the
 extracted core (signoff run signoff/orcite.toml on a clone of the tree with the mirrored pair
