@@ -55,8 +55,9 @@ class Run:
         self.corner = os.environ["SIGNOFF_CORNER"]
         self.seed = int(os.environ.get("SIGNOFF_SEED") or 0)
         self.cpu_seconds = 0.0
-        # vbias and vcasc at the balanced point, set by balanced_point
+        # vbias and vcasc at the balanced point, and every bias node of the precharged start, set by balanced_point
         self.bias_levels = None
+        self.start_levels = None
         # Text of the subcircuit orcite_analog_probe that every deck instantiates; None takes orcite_analog's
         self.probe = probe
         for path in (self.header, self.netlist):
@@ -211,6 +212,7 @@ def balanced_point(run):
     # sit between transistors that are off, held by femtoamperes of leakage against the 1 TOhm ties.
     # From ngspice's all-zero start, Newton and gmin stepping can fail on them at ss_cold with mismatch.
     start = bias_start(run)
+    run.start_levels = start
     lines = [*balance_circuit(0), *nodeset_lines(start), ".control", "set num_threads=1"]
 
     # Sweep the forced difference at codes 0, +255 and -255
@@ -738,9 +740,10 @@ def cycle_tests(run, name, tests, force):
         f"X1 vdd 0 clk rst_n {trim_ports()} bit out_a out_b orcite_analog_probe",
         "CBIT bit 0 2f",
         NODE_TIES,
-        # Start each group's operating point from the bias levels of the balanced point, where the
-        # kit's DC solution otherwise stops now and then with vbias far below its level
-        *([f".nodeset v(x1.vbias)={bias_levels[0]:.9g} v(x1.vcasc)={bias_levels[1]:.9g}"] if bias_levels else []),
+        # Start each group's operating point from the bias nodes of the precharged start and the bias
+        # levels of the balanced point; from zero the leakage-held bias nodes fail gmin stepping
+        *(nodeset_lines({**(getattr(run, "start_levels", None) or {}), "x1.vbias": bias_levels[0],
+                         "x1.vcasc": bias_levels[1]}) if bias_levels else []),
         ".control",
         "set num_threads=1",
         "save v(out_a) v(out_b) v(x1.foot)" + (" v(x1.vbias)" if bias_levels else ""),

@@ -464,6 +464,23 @@ def test_cycle_tests_deck_sets_each_code_before_its_transient(tmp_path):
     assert "write probe_0.raw" in groups[1] and "write probe_1.raw" in groups[2]
 
 
+def test_cycle_tests_deck_starts_from_the_bias_nodes(tmp_path):
+    def write(run, name, body):
+        waves = decision_waves(run.vdd, 2, [(0, 6.0), (1, 1.0)])
+        waves["v(x1.vbias)"] = numpy.full(waves["time"].size, 0.2)
+        write_ascii_raw(run.folder / f"{name}_0.raw", waves)
+
+    run = FakeRun(tmp_path, write)
+    run.bias_levels, run.tau_bp = (0.2, 0.5), 0.3e-9
+    run.start_levels = {"x1.vbias": 0.19, "x1.vcasc": 0.49, "x1.xbias.follow_top": 0.43}
+    orcite_bench.cycle_tests(run, "probe", [Decision(0, 5)], 30e-9)
+    nodeset = " ".join(line for line in run.decks[0][1].splitlines() if line.startswith((".nodeset", "+ ")))
+    assert "v(x1.xbias.follow_top)=0.43" in nodeset
+    # The balanced point's levels take the place of the start's for vbias and vcasc
+    assert "v(x1.vbias)=0.2 " in nodeset + " " and "v(x1.vcasc)=0.5" in nodeset
+    assert "v(x1.vbias)=0.19" not in nodeset
+
+
 def test_cycle_tests_missing_release_fails(tmp_path):
     def write(run, name, body):
         waves = decision_waves(run.vdd, 2, [(0, 6.0), (1, 1.0)])
