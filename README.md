@@ -47,51 +47,54 @@ and LU.b and the wide-metal spacing in the project's own script (largest distanc
 Every figure below comes from the extracted core (Magic, capacitance only, with its parallel units
 merged) inside the schematic netlists of the other blocks, with the calibration logic in ngspice
 through d_cosim. Noise in transient is injected from a `.noise` analysis at the balanced point, so
-every noise and ones-fraction figure is an estimate. The run is `signoff run signoff/orcite.toml` on a
-clone of the tree at the commit that mirrored the pair block, whose layout, benches and netlists are
-those of the present tree (the extracted netlist is the same byte for byte), the same commands that
-`.ci/run` runs: the benches `top` and `trim` at
-the nominal corner and 20 mismatch samples at tt, ss_cold and ff_hot (126 runs). Worst is over all
-63 runs of a bench.
+every noise and ones-fraction figure is an estimate. The run is `signoff run signoff/orcite.toml` on
+a clone of the tree with the compact banks and the balanced point's precharged start, the same
+commands that `.ci/run` runs: the benches `top` and `trim` at the nominal corner and 20 mismatch
+samples at tt, ss_cold and ff_hot (126 runs). In that run the trim bench's searches still started
+from vbias and vcasc alone and fell back to a transient operating point at ss_cold sample 1, so that
+sample's trim figures come from `signoff sim signoff/orcite.toml trim --corner ss_cold --samples 2`
+with the present searches, which start from every bias node. Worst is over all 63 runs of a bench.
 
-The drawn core does not yet meet the specification. Its wiring adds 13.8 fF to each core node,
-3.3 to 4 times the pair's gate capacitance that the plan allows, and its source nodes recover
-too slowly at ss_cold. doc/design_notes.md (Core node capacitance far above its budget, Source nodes
-too slow to recover at ss_cold) gives the causes and the attempts, and the schematic figures of the
-earlier runs are kept there for comparison.
+The drawn core does not yet meet the specification. Its wiring adds 13.2 fF to each core node,
+3 to 4 times the pair's gate capacitance that the plan allows, its source nodes still recover too
+slowly at ss_cold, the bias settles microseconds after the release, and the two core nodes carry
+unequal coupling from pre_n. doc/design_notes.md (Core node capacitance far above its budget,
+Source nodes too slow to recover at ss_cold, A layout offset of tens of codes) gives the causes and
+the attempts, and the figures of the earlier runs are kept there for comparison.
 
 | Row | Limit | Worst | Status | Source |
 |---|---|---|---|---|
-| main_typ: ones fraction at tt | 0.3 to 0.7 | 0.33 | met | extracted core, top at tt |
-| main_corners: ones fraction at every corner | 0.3 to 0.7 | 0 (ss_cold), 1 (ff_hot) | missed | extracted core, top at each corner |
-| resolve: worst release to 10% of the rails, ss_cold | at most 8 ns | 6.95 ns (sample 17); no value at sample 1 | open | extracted core, top at ss_cold, 20 samples |
-| cal_cycles: last change of the code | at most 150 | 166 (ss_cold sample 6) | missed | extracted core, top, 60 runs |
-| residual: flip current at the held code, in sigma_n | at most 0.4 | 37.5 (ss_cold sample 14); tt 2.1, ff_hot 5.2 | missed | extracted core, top, 60 runs |
-| power at tt, analog blocks only | at most 60 uW | 13.5 uW | met | extracted core, top at tt |
-| trim_lsb: larger of nominal and decision LSB over sigma_n | at most 0.2 | 0.373 (ss_cold sample 20) | missed | extracted core, trim, 60 runs |
-| trim_range: sigma of the flip code over 255 | at most 0.2 | 0.25 (ss_cold, 19 samples) | missed | extracted core, trim, 20 samples per corner |
-| memory (own row): flip shift after a 1 and a 0 | at most 0.2 sigma_n | 4.57 (ss_cold sample 12); tt 0.18, ff_hot 0.08 | missed | extracted core, trim, 60 runs |
+| main_typ: ones fraction at tt | 0.3 to 0.7 | 0.40 | met | extracted core, top at tt |
+| main_corners: ones fraction at every corner | 0.3 to 0.7 | 0.10 (ss_cold); tt 0.40, ff_hot 0.42 | missed | extracted core, top at each corner |
+| resolve: worst release to 10% of the rails, ss_cold | at most 8 ns | 7.95 ns (sample 14) | met | extracted core, top at ss_cold, 20 samples |
+| cal_cycles: last change of the code | at most 150 | 141 (ss_cold sample 9) | met | extracted core, top, 60 runs |
+| residual: flip current at the held code, in sigma_n | at most 0.4 | 25.5 (ss_cold sample 9); tt 4.9, ff_hot 2.1 | missed | extracted core, top, 60 runs |
+| power at tt, analog blocks only | at most 60 uW | 13.4 uW | met | extracted core, top at tt |
+| trim_lsb: larger of nominal and decision LSB over sigma_n | at most 0.2 | 0.366 (ss_cold sample 19) | missed | extracted core, trim, 60 runs |
+| trim_range: sigma of the flip code over 255 | at most 0.2 | 0.30 (ss_cold); tt 0.13, ff_hot 0.11 | missed | extracted core, trim, 20 samples per corner |
+| memory (own row): flip shift after a 1 and a 0 | at most 0.2 sigma_n | 3.7 (ss_cold sample 12); tt 0.04, ff_hot 0.11 | missed | extracted core, trim, 60 runs |
 | trim_monotonic (own row): smallest equilibrium step | at least 0 | 0.877 LSB (tt) | met | extracted core, trim, nominal corners |
-| core_lsb (drawn core's row) | at most 0.2 | 0.337 (ss_cold) | missed | extracted core, core bench, nominal corners |
+| core_lsb (drawn core's row) | at most 0.2 | 0.327 (ss_cold) | missed | extracted core, core bench, nominal corners |
 | entropy, model_flip, entropy_drift | | | not built | model |
 | logic_bench, logic_reset, flow rows | | | not built | logic |
 
-At ss_cold sample 1 the balanced point's DC sweep does not converge on the extracted core, so both
-benches give no figures there, and each row that covers that sample stays open. The planted layout
-fault (a missing via on a bank source) is caught by LVS; the schematic fault bit6_fingers is no
-longer caught, because the benches simulate the extracted core (signoff/pending).
+The planted layout fault (a missing Via2 between bank A's bit 5 cascode and its trunk) is caught by
+LVS; the schematic fault bit6_fingers is not caught, because the benches simulate the extracted core
+(signoff/pending).
 
 Other figures of the same run (ranges over the nominal run and the 20 samples):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| LSB / sigma_n, nominal | 0.271 to 0.293 | 0.294 to 0.373 | 0.266 to 0.279 |
-| decision LSB / nominal LSB | 0.96 to 1.01 | 0.84 to 0.95 | 0.96 to 1.01 |
-| out_a extracted (fF) against the pair's gate capacitance (fF) | 13.8 against 4.2 to 4.3 | 13.8 against 3.3 to 3.6 | 13.8 against 4.5 to 4.6 |
-| recovery_memory_over_noise | 0.21 to 0.25 | 2.5 to 3.2 | 0.12 to 0.13 |
-| carry_step_lsb | 1.1 to 3.9 | 1.3 to 11.1 | 0.4 to 3.5 |
-| CPU time of one top run (s), 8 runs side by side | 213 to 298 | 221 to 352 | 203 to 280 |
-| CPU time of one trim run (s), 8 runs side by side | 161 to 270 | 196 to 327 | 117 to 192 |
+| LSB / sigma_n | 0.268 to 0.289 | 0.302 to 0.366 | 0.259 to 0.276 |
+| sigma_n, nominal (mV, estimate) | 0.599 | 0.505 | 0.703 |
+| out_a extracted (fF) against the pair's gate capacitance (fF) | 13.2 against 4.2 to 4.3 | 13.2 against 3.3 to 3.6 | 13.2 against 4.5 to 4.6 |
+| recovery_memory_over_noise | 5e-5 to 9e-5 | 0.135 to 0.267 | 4e-6 to 1.5e-5 |
+| tau_bit0_ns | 0.90 to 1.09 | 2.4 to 3.3 | 0.74 to 0.84 |
+| Nominal flip code (no mismatch) | +50 | +89 | +47 |
+| carry_step_lsb | -0.44 to 1.40 | -1.0 to 3.5 | 0.12 to 2.3 |
+| CPU time of one top run (s), 8 runs side by side | 161 to 242 | 124 to 271 | 163 to 195 |
+| CPU time of one trim run (s), 8 runs side by side | 134 to 242 | 177 to 301 | 103 to 192 |
 
 ## Sign-off
 
@@ -128,7 +131,7 @@ make
 make test
 ```
 
-Run the whole sign-off, which takes about 65 minutes on 8 cores:
+Run the whole sign-off, which takes about 50 minutes on 8 cores:
 
 ```
 make signoff

@@ -40,7 +40,7 @@ zero, and held. The first bit after `ovr_en` falls is discarded.
 Hold `rst_n` low for at least 400 ns after VDD has reached its final value. The trim bias is
 precharged through a replica of its reference during reset. The top testbench ramps VDD in 100 ns
 and releases reset at 500 ns, so it uses exactly this minimum. With the drawn core, vcasc reaches 1%
-of its final value only 2.3 to 3.2 us after power-up, and vbias up to 2.2 us with mismatch, so
+of its final value only 0.7 to 2.8 us after power-up, and vbias up to 2.6 us with mismatch, so
 calibration starts on a bias that is still moving.
 
 ## Layout
@@ -58,25 +58,26 @@ loads between them.
 
 The figures come from the run that the README names: the extracted core with the other blocks as
 schematics, noise injected from `.noise` at the balanced point, so noise and ones-fraction figures
-are estimates. Ranges cover the nominal run and the 20 mismatch samples at each corner; at ss_cold
-sample 1 the balanced point's operating point did not converge, so that sample gave no figures.
+are estimates. Ranges cover the nominal run and the 20 mismatch samples at each corner.
 
 The drawn core does not meet the specification yet. Its wiring lowers sigma_n by about a third, so
-the trim step is too coarse against the noise, and its source nodes recover so slowly at ss_cold that
-calibration ends far from the balance there. Do not use this revision for random bits.
+the trim step is too coarse against the noise, its source nodes still recover too slowly at ss_cold,
+so each decision there depends on the last, and its bias settles after the release. Calibration
+therefore ends far from the balance in many samples. Do not use this revision for random bits.
 
 | Characteristic | tt (1.2 V, 27 C) | ss_cold (1.0 V, -40 C) | ff_hot (1.32 V, 105 C) |
 |---|---|---|---|
-| Calibration, cycles from reset release | 108 to 121 | 117 to 166 | 107 to 114 |
-| Calibrated code, nominal run | 48 | 130 | 35 |
-| Ones fraction after calibration, 100 bits | 0.15 to 0.86 | 0 to 1 | 0.39 to 1 |
-| Worst resolve time over 100 bits, release to 10% of the rails (ns) | 1.96 to 2.84 | 1.82 to 6.95 | 1.02 to 2.07 |
-| Supply power of the analog blocks after calibration (uW) | 11.8 to 14.4 | 5.3 to 6.8 | 20.1 to 23.5 |
-| Core noise sigma_n (mV, estimate, nominal) | 0.58 | 0.49 | 0.69 |
-| Imbalance left at the held code (sigma_n) | 0.08 to 2.1 | 0.34 to 37.5 | 0.04 to 5.2 |
-| Trim LSB / sigma_n | 0.27 to 0.29 | 0.29 to 0.37 | 0.27 to 0.28 |
-| Flip shift after a 1 and after a 0, trim bench (sigma_n) | 0.03 to 0.18 | 0.27 to 4.57 | 0.01 to 0.08 |
-| Wiring capacitance on out_a, extracted (fF) | 13.8 | 13.8 | 13.8 |
+| Calibration, cycles from reset release | 107 to 115 | 12 to 141 | 107 to 116 |
+| Calibrated code, nominal run | 50 | 98 | 47 |
+| Ones fraction after calibration, 100 bits | 0 to 0.99 | 0 to 1 | 0.06 to 0.77 |
+| Worst resolve time over 100 bits, release to 10% of the rails (ns) | 1.48 to 2.78 | 1.68 to 7.95 | 1.47 to 2.27 |
+| Supply power of the analog blocks after calibration (uW) | 11.9 to 16.3 | 5.2 to 7.5 | 20.6 to 26.5 |
+| Core noise sigma_n (mV, estimate, nominal) | 0.60 | 0.50 | 0.70 |
+| Imbalance left at the held code (sigma_n) | 0.02 to 4.9 | 0.38 to 25.5 | 0.008 to 2.1 |
+| Trim LSB / sigma_n | 0.27 to 0.29 | 0.30 to 0.37 | 0.26 to 0.28 |
+| Flip shift after a 1 and after a 0, trim bench (sigma_n) | 0.011 to 0.040 | 0.044 to 3.7 | 0.041 to 0.11 |
+| Wiring capacitance on out_a, extracted (fF) | 13.2 | 13.2 | 13.2 |
 
-Every row that the specification names and this revision misses stands in `signoff/pending` with its
-worst figure. The power figure does not include the calibration logic.
+At ss_cold sample 16 the code reached the rail and cal_fail was set (the 12 cycles above). Every row
+that the specification names and this revision misses stands in `signoff/pending` with its worst
+figure. The power figure does not include the calibration logic.

@@ -678,6 +678,12 @@ code-0 sweep like the step operating points. The DC solution is the same as from
 where that converges (3.6 uV at most, 0.5 nV at vbias), the nominal balanced-point figures at tt and
 ff_hot are unchanged in every printed digit, and the balance deck of ss_cold sample 1 converges in
 18 s (`signoff sim signoff/orcite.toml trim top --corner ss_cold --samples 2`, first drawn core).
+On the compact core the trim bench's searches at the same sample then fell back to a transient
+operating point at their fourth code, because their transients still started from vbias and vcasc
+alone. They now start from the same bias nodes, with vbias and vcasc at the balanced point's levels,
+and the sample gives its flip codes (`signoff sim signoff/orcite.toml trim --corner ss_cold
+--samples 2`, compact core). The nominal flip codes moved in their fourth digit (88.79 to 88.81 at
+ss_cold), which is the operating point's tolerance.
 
 ## Trim bias figures
 
@@ -834,7 +840,7 @@ at tt (trim bench, pair_gate_ff). Bank A's source nodes carry 0.27, 0.37, 0.44, 
 banks over four quadrants (Source nodes too slow to recover at ss_cold).
 
 What moved between the schematic (clean-clone CI run of the replica-precharged bias) and the
-extracted core (signoff run signoff/orcite.toml on a clone of the tree with the mirrored pair
+first drawn core (signoff run signoff/orcite.toml on a clone of the tree with the mirrored pair
 block), over the nominal run and the 20 samples of each corner:
 
 | Figure | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
@@ -849,17 +855,37 @@ block), over the nominal run and the 20 samples of each corner:
 | resolve_ns, worst | 1.28 | 2.84 | 3.13 | 6.95 | 1.02 | 2.07 |
 | power_uw | 9.2 to 10.6 | 11.8 to 14.4 | 3.8 to 4.5 | 5.3 to 6.8 | 16.3 to 18.5 | 20.1 to 23.5 |
 
-Every move follows from the two causes above: the wiring on the core nodes lowers sigma_n and
-slows the resolve, and the slow source nodes make each decision depend on the last, which ruins the
-calibration at ss_cold and in some samples at tt and ff_hot. At ss_cold sample 1 the balanced
-point's DC sweep no longer converges on the extracted core: gmin and source stepping fail at its
-first point, and the benches refuse the transient fallback, so that sample gives no figures.
+Every move follows from two causes: the wiring on the core nodes lowers sigma_n and slows the
+resolve, and the slow source nodes make each decision depend on the last, which ruined the
+calibration at ss_cold and in some samples at tt and ff_hot.
 
-The work left on the drawn core follows from this. Each bit's units must share their drains and sit
-beside the bit's cascode, with common centroid kept inside each bit's own block rather than across
-the whole array, so that every source node comes back to the schematic's capacitance; the core
-nodes need a shorter bank footprint at the node or a larger pair, and either changes the bias and
-every transistor row; and the operating point of ss_cold sample 1 needs a start that converges.
+The compact core (signoff run signoff/orcite.toml on a clone of the tree with the compact banks and
+the balanced point's precharged start; ss_cold sample 1 of the trim bench from `signoff sim` with
+the searches' start that followed) moved these figures against the first drawn core:
+
+| Figure | tt first | tt compact | ss_cold first | ss_cold compact | ff_hot first | ff_hot compact |
+|---|---|---|---|---|---|---|
+| sigma_n, nominal (mV) | 0.58 | 0.60 | 0.49 | 0.50 | 0.69 | 0.70 |
+| LSB / sigma_n | 0.271 to 0.293 | 0.268 to 0.289 | 0.294 to 0.373 | 0.302 to 0.366 | 0.266 to 0.279 | 0.259 to 0.276 |
+| recovery_memory_over_noise | 0.21 to 0.25 | 5e-5 to 9e-5 | 2.5 to 3.2 | 0.135 to 0.267 | 0.12 to 0.13 | 4e-6 to 1.5e-5 |
+| memory_over_noise, worst | 0.18 | 0.040 | 4.57 | 3.7 | 0.08 | 0.11 |
+| residual_sigma, worst | 2.1 | 4.9 | 37.5 | 25.5 | 5.2 | 2.1 |
+| ones fraction | 0.15 to 0.86 | 0 to 0.99 | 0 to 1 | 0 to 1 | 0.39 to 1 | 0.06 to 0.77 |
+| cal_cycles, worst | 121 | 115 | 166 | 141 | 114 | 116 |
+| resolve_ns, worst | 2.84 | 2.78 | 6.95 | 7.95 | 2.07 | 2.27 |
+| power_uw | 11.8 to 14.4 | 11.9 to 16.3 | 5.3 to 6.8 | 5.2 to 7.5 | 20.1 to 23.5 | 20.6 to 26.5 |
+| nominal flip code | +48 | +50 | +84 | +89 | +43 | +47 |
+
+The compact banks removed the recovery memory at tt and ff_hot and cut it by about fifteen times at
+ss_cold, and the nominal run at ss_cold calibrated to 2.9 sigma_n from the balance instead of 14.5.
+The remaining misses have three causes: the wiring on the core nodes (trim_lsb, core_lsb), the
+recovery and bias memory at ss_cold with the present unit current (memory, residual), and the
+unequal coupling of pre_n that moves every flip code by +47 to +89 codes, which put ss_cold sample 16
+at the rail with cal_fail and widens trim_range. The resolve time grew where calibration came closer
+to the balance, since a decision near the balance resolves later: the balanced point's time constant
+at ss_cold is 0.63 ns against the plan's 0.4 ns, and the worst of 20 samples took 7.95 ns against 8.
+The third revision's wider pair, larger unit current, stiffer bias and mirror-exact clock lines
+answer these, and none of them is built yet.
 
 ## Benchmark figures
 
@@ -907,6 +933,13 @@ a clone of the tree, 8 runs side by side, nothing else on the machine for most o
 and signoff run signoff/orcite_core.toml 41 s more. One top run took 203 to 352 CPU-seconds and one
 trim run 117 to 327; the merge of the units keeps the device count of the schematic, and the
 extracted capacitors and slower calibrations add about a third to the CPU time of a run against the schematic run above.
+
+The whole run of the compact core (signoff run signoff/orcite.toml on a clone of the tree with the
+compact banks and the precharged start, 8 runs side by side, nothing else on the machine) took
+2966 s (49 min 26 s wall, 385 CPU-minutes), and signoff run signoff/orcite_core.toml 44 s more. One
+top run took 124 to 271 CPU-seconds and one trim run 103 to 301, so neither meets its budget of 150
+and 120 s. The precharged start cut the balance deck of ss_cold sample 1 from 532 s to 18 s, which
+is most of the 16 minutes that the run gained against the first drawn core.
 
 ### Top run time
 
