@@ -938,8 +938,8 @@ The whole run of the compact core (signoff run signoff/orcite.toml on a clone of
 compact banks and the precharged start, 8 runs side by side, nothing else on the machine) took
 2966 s (49 min 26 s wall, 385 CPU-minutes), and signoff run signoff/orcite_core.toml 44 s more. One
 top run took 124 to 271 CPU-seconds and one trim run 103 to 301, so neither meets its budget of 150
-and 120 s. The precharged start cut the balance deck of ss_cold sample 1 from 532 s to 18 s, which
-is most of the 16 minutes that the run gained against the first drawn core.
+and 120 s. The run ended 16 minutes sooner than that of the first drawn core; the precharged start alone cut
+the balance deck of ss_cold sample 1 from 532 s to 18 s, and how the rest divides was not measured.
 
 ### Top run time
 
