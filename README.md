@@ -53,7 +53,9 @@ commands that `.ci/run` runs: the benches `top` and `trim` at the nominal corner
 samples at tt, ss_cold and ff_hot (126 runs). In that run the trim bench's searches still started
 from vbias and vcasc alone and fell back to a transient operating point at ss_cold sample 1, so that
 sample's trim figures come from `signoff sim signoff/orcite.toml trim --corner ss_cold --samples 2`
-with the present searches, which start from every bias node. Worst is over all 63 runs of a bench.
+with the present searches, which start from every bias node. A clean-clone `.ci/run` of the present
+tree (59 minutes, SIGNOFF OPEN, exit 0) gave the same row figures, with the memory row's worst at
+3.74 and every sample's trim figures. Worst is over all 63 runs of a bench.
 
 The drawn core does not yet meet the specification. Its wiring adds 13.2 fF to each core node,
 3 to 4 times the pair's gate capacitance that the plan allows, its source nodes still recover too
@@ -131,7 +133,7 @@ make
 make test
 ```
 
-Run the whole sign-off, which takes about 50 minutes on 8 cores:
+Run the whole sign-off, which takes 50 to 60 minutes on 8 cores:
 
 ```
 make signoff

@@ -941,6 +941,13 @@ top run took 124 to 271 CPU-seconds and one trim run 103 to 301, so neither meet
 and 120 s. The run ended 16 minutes sooner than that of the first drawn core; the precharged start alone cut
 the balance deck of ss_cold sample 1 from 532 s to 18 s, and how the rest divides was not measured.
 
+`.ci/run` on a clean clone of the tree with the searches' start from every bias node (empty HOME,
+system PATH) took 3579 s and ended with SIGNOFF OPEN for both configurations and exit 0; its spec
+runs took 3498 s. Every row gave the figure of the whole run above except the memory row, whose
+worst (ss_cold sample 12) read 3.74 instead of 3.71, and ss_cold sample 1 gave its trim figures. One
+top run took 151 to 325 CPU-seconds and one trim run 141 to 404 in that run, more than in the whole
+run on the same machine; what slowed it was not found.
+
 ### Top run time
 
 The top bench now stops 100 bits after cal_done, starts the clock two cycles before the release,
