@@ -184,7 +184,8 @@ in ``signoff/pending`` with their best figures.
        and every budget judged on the extracted core with sigma_os/sigma_n taken from the flip codes.
        The wider pair is not built yet.
      - ``trim_lsb``, ``trim_range`` and ``core_lsb`` on the extracted core; trim bench
-       ``out_a_extracted_ff`` against ``pair_gate_ff`` and ``offset_over_noise``
+       ``out_a_extracted_ff`` against ``pair_gate_ff`` and ``offset_over_noise``. The compact core
+       still carries 13.2 fF on out_a (``out_node_capacitance`` in ``signoff/pending``)
    * - R20
      - A pair four times larger still leaves sigma_os/sigma_n near 7.8 at ss_cold against 7.5, and
        8.4 if the pair block's own wiring doubles.
@@ -199,6 +200,8 @@ in ``signoff/pending`` with their best figures.
      - high
      - Each bank drawn compact about its own centre line, cascodes and the low bits at the centre,
        the high bits in symmetric halves of units with shared drains, bank B the mirror of bank A.
+       Built: the recovery memory at ss_cold fell from 2.85 to 0.14 to 0.27 sigma_n, still above
+       its budget of 0.05 until the larger unit current of the wider pair.
      - trim bench ``tau_bit0_ns`` to ``tau_bit7_ns``, ``recovery_memory_over_noise`` and
        ``memory_over_noise`` (row ``memory``); top bench ``residual_sigma`` (row ``residual``)
    * - R22
@@ -244,14 +247,16 @@ in ``signoff/pending`` with their best figures.
      - medium
      - A start of the balanced point that converges for every sample, with ngspice's transient
        fallback still refused.
-     - every row's sample 1 at ss_cold in the trim and top benches
+     - every row's sample 1 at ss_cold in the trim and top benches, which give figures since the
+       balance, noise and search decks start from every bias node of the precharged core
    * - R28
      - With a DC offset of zero the drawn core flipped at +47.6 (tt), +84.0 (ss_cold) and +43.4
        (ff_hot) codes, from the unequal wiring of the two core nodes, a third of the trim range
        that trim_range cannot see.
      - high
      - Every device and wire on out_a and out_b drawn mirror-exact, clock and trim lines included,
-       and the nominal flip code held within 15 codes at every corner.
+       and the nominal flip code held within 15 codes at every corner. Not met yet: the compact core
+       flips at +50, +89 and +47, and pre_n couples 0.49 fF to out_a against 0.19 fF to out_b.
      - trim bench ``flip_after_one`` and ``flip_after_zero`` in the nominal run of each corner, and
        ``cal_fail`` in the top bench
    * - R29

@@ -2,7 +2,7 @@
 
 Orcite delivers one raw random bit per cycle of a 50 MHz clock from a precharged cross-coupled
 sg13_lv pair on IHP SG13G2. It runs from 1.0 to 1.32 V and from -40 to 105 C. After reset it
-calibrates itself in about 110 to 170 cycles and then holds its trim code. The bits are raw: you must
+calibrates itself in about 110 to 140 cycles and then holds its trim code. The bits are raw: you must
 post-process them (for example with a von Neumann corrector) before you use them as nonces.
 
 ## Ports
