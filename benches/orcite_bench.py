@@ -180,6 +180,8 @@ def bias_nodes(vectors):
     missing = [node for node in ("x1.vbias", "x1.vcasc") if node not in levels]
     if missing:
         raise RuntimeError(f"the start operating point has no {', '.join(missing)}")
+    if not any(node.startswith("x1.xbias.") for node in levels):
+        raise RuntimeError("the start operating point has no node of orcite_bias (instance x1.xbias)")
     wrong = [node for node, level in levels.items() if not numpy.isfinite(level)]
     if wrong:
         raise RuntimeError(f"the start operating point has no finite level at {', '.join(wrong)}")
@@ -712,9 +714,11 @@ def cycle_tests(run, name, tests, force):
     for index, test in enumerate(tests):
         groups.setdefault(test.code, []).append(index)
     bias_levels = getattr(run, "bias_levels", None)
+    start_levels = getattr(run, "start_levels", None)
     tau = getattr(run, "tau_bp", None)
-    if isinstance(run, Run) and (bias_levels is None or tau is None):
-        raise RuntimeError(f"{name}: no bias levels or time constant for the search; take the balanced point first")
+    if isinstance(run, Run) and (bias_levels is None or start_levels is None or tau is None):
+        raise RuntimeError(f"{name}: no bias levels, start levels or time constant for the search; "
+                           "take the balanced point first")
     cycles = max(FIRST_CYCLE + 2 * len(members) for members in groups.values())
     # The step grid of the top bench through every decision: the searches are noiseless, so a
     # decision starts from millivolts and a long gear step damps it (ss_cold sample 16 stopped with
@@ -742,8 +746,8 @@ def cycle_tests(run, name, tests, force):
         NODE_TIES,
         # Start each group's operating point from the bias nodes of the precharged start and the bias
         # levels of the balanced point; from zero the leakage-held bias nodes fail gmin stepping
-        *(nodeset_lines({**(getattr(run, "start_levels", None) or {}), "x1.vbias": bias_levels[0],
-                         "x1.vcasc": bias_levels[1]}) if bias_levels else []),
+        *(nodeset_lines({**(start_levels or {}), "x1.vbias": bias_levels[0], "x1.vcasc": bias_levels[1]})
+          if bias_levels else []),
         ".control",
         "set num_threads=1",
         "save v(out_a) v(out_b) v(x1.foot)" + (" v(x1.vbias)" if bias_levels else ""),

@@ -200,8 +200,9 @@ in ``signoff/pending`` with their best figures.
      - high
      - Each bank drawn compact about its own centre line, cascodes and the low bits at the centre,
        the high bits in symmetric halves of units with shared drains, bank B the mirror of bank A.
-       Built: the recovery memory at ss_cold fell from 2.85 to 0.14 to 0.27 sigma_n, still above
-       its budget of 0.05 until the larger unit current of the wider pair.
+       Built: in the whole run of the compact core the recovery memory at ss_cold fell from 2.85 to
+       0.14 to 0.27 sigma_n, still above its budget of 0.05 until the larger unit current of the
+       wider pair.
      - trim bench ``tau_bit0_ns`` to ``tau_bit7_ns``, ``recovery_memory_over_noise`` and
        ``memory_over_noise`` (row ``memory``); top bench ``residual_sigma`` (row ``residual``)
    * - R22

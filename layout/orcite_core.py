@@ -377,7 +377,7 @@ def cascode_row(p, plan, bit, y):
     return gate_x, gate_y
 
 
-def pair_half(p, array, y, own, other):
+def pair_half(p, array, y):
     """The left half of the pair block, drawn for out_a; the right half is its mirror image for out_b.
 
     Each half holds one A device in the upper NMOS row and one B device in the lower, so the rows read
@@ -494,8 +494,8 @@ def pair_half(p, array, y, own, other):
 def pair_block(d, array, y):
     """Cross-coupled pair, precharge and footer in two mirrored halves joined by crossed bridges."""
     c = array.centre
-    rows = pair_half(d, array, y, "out_a", "out_b")
-    pair_half(Mirror(d, c), array, y, "out_b", "out_a")
+    rows = pair_half(d, array, y)
+    pair_half(Mirror(d, c), array, y)
 
     # Bridges: each node crosses once on Metal3 and once on Metal4, so both see the same wiring
     base = rows["n1"] + 1650

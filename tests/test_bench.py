@@ -121,6 +121,12 @@ def test_bias_nodes_needs_vbias_and_vcasc():
         orcite_bench.bias_nodes({"v(out_a)": numpy.array([1.0])})
 
 
+def test_bias_nodes_needs_a_node_of_the_bias():
+    vectors = {name: value for name, value in start_vectors().items() if "xbias" not in name}
+    with pytest.raises(RuntimeError, match="orcite_bias"):
+        orcite_bench.bias_nodes(vectors)
+
+
 def test_bias_nodes_fails_on_a_level_that_is_not_finite():
     vectors = start_vectors()
     vectors["v(x1.xbias.follow_top)"] = numpy.array([float("nan")])

@@ -481,6 +481,18 @@ def test_cycle_tests_deck_starts_from_the_bias_nodes(tmp_path):
     assert "v(x1.vbias)=0.19" not in nodeset
 
 
+def test_cycle_tests_refuse_a_run_without_start_levels(tmp_path, monkeypatch):
+    for name in ("header", "netlist"):
+        (tmp_path / name).write_text("*\n")
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", str(tmp_path / "header")),
+                        ("SIGNOFF_NETLIST", str(tmp_path / "netlist")), ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, value)
+    run = orcite_bench.Run()
+    run.bias_levels, run.tau_bp = (0.2, 0.5), 0.3e-9
+    with pytest.raises(RuntimeError, match="start levels"):
+        orcite_bench.cycle_tests(run, "probe", [Decision(0, 5)], 30e-9)
+
+
 def test_cycle_tests_missing_release_fails(tmp_path):
     def write(run, name, body):
         waves = decision_waves(run.vdd, 2, [(0, 6.0), (1, 1.0)])

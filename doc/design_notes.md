@@ -641,7 +641,8 @@ more variants of that column were measured:
 The capacitances are sums of the capacitors on each node of bank A in Magic's extraction, and bank B's
 nodes equal them. The figures come from the trim bench on the extracted core at nominal process
 (`signoff sim signoff/orcite.toml trim --corner ss_cold --samples 0`, and `--corner tt`), except the
-first row, which is the whole run of the first drawn core; memory is memory_over_noise in sigma_n.
+first row, which comes from the whole run of the first drawn core, with its memory the worst over the
+nominal run and the 20 samples; memory is memory_over_noise in sigma_n.
 Attempt 5 slowed the low bits more than it saved on out_a. A top run at ss_cold, nominal process,
 gave a residual of 14.5 sigma_n on the first drawn core and 4.05, 3.30 and 2.90 sigma_n on attempts
 2, 3 and 4 (`signoff sim signoff/orcite.toml top --corner ss_cold --samples 0`).
