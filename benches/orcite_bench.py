@@ -7,7 +7,7 @@ import subprocess
 import sys
 import time
 from pathlib import Path
-from typing import NamedTuple
+from typing import NamedTuple, Optional
 
 import numpy
 
@@ -531,11 +531,14 @@ class Test(NamedTuple):
     current acts on the decision as a positive or negative code does. A windowed
     current flows from the falling clock edge through the evaluation; a static one
     flows through the preset and the test cycle, as the bank's own current does.
+    A preset code, where given, is applied in the preset cycle, and the code changes
+    to the test's own early in the test cycle's precharge, as the calibration changes it.
     """
     prior: int
     code: int
     current: float = 0.0
     static: bool = False
+    preset_code: Optional[int] = None
 
 
 class Outcome(NamedTuple):
@@ -703,16 +706,51 @@ def clock_source(start, stop, vdd):
     return measure.pwl_source_text("CLK", "clk_s", "0", points).replace("ICLK", "VCLK", 1)
 
 
+# The calibration's code reaches the trim inputs about this long after the rising clock edge, with
+# edges like those of the logic's driver
+PRESET_STEP_DELAY = 100e-12
+PRESET_STEP_EDGE = 50e-12
+
+
+def preset_steps(code, preset_code, count, vdd):
+    """PWL points of each trim input's step source for count tests of code after cycles at preset_code.
+
+    The step is the preset code's level less the test code's in every preset cycle and zero in every
+    test cycle, each change PRESET_STEP_DELAY after the cycle's rising clock edge. Without a preset
+    code, or where it equals the code, every source stays at zero.
+    """
+    ports = trim_ports().split()
+    if preset_code is None or preset_code == code:
+        return [[(0.0, 0.0), (PERIOD, 0.0)] for _ in ports]
+    test_bits = sum(code_bits(code), [])
+    preset_bits = sum(code_bits(preset_code), [])
+    waves = []
+    for test_bit, preset_bit in zip(test_bits, preset_bits):
+        step = (preset_bit - test_bit) * vdd
+        if not step:
+            waves.append([(0.0, 0.0), (PERIOD, 0.0)])
+            continue
+        points = [(0.0, step)]
+        for position in range(count):
+            test_start = (FIRST_CYCLE + 2 * position + 1) * PERIOD + PRESET_STEP_DELAY
+            next_start = test_start + PERIOD
+            points += [(test_start, step), (test_start + PRESET_STEP_EDGE, 0.0),
+                       (next_start, 0.0), (next_start + PRESET_STEP_EDGE, step)]
+        waves.append(points)
+    return waves
+
+
 def cycle_tests(run, name, tests, force):
     """Resolve each test once, after a preset cycle that gives its prior bit.
 
     Tests of one code share a transient that starts from the operating point at that
-    code, so that no code change moves the bias during a search. Returns one Outcome
+    code, so that no code change moves the bias during a search. Tests with a preset
+    code share one of their own, which starts at the preset code. Returns one Outcome
     for each test, in order.
     """
     groups = {}
     for index, test in enumerate(tests):
-        groups.setdefault(test.code, []).append(index)
+        groups.setdefault((test.code, test.preset_code), []).append(index)
     bias_levels = getattr(run, "bias_levels", None)
     start_levels = getattr(run, "start_levels", None)
     tau = getattr(run, "tau_bp", None)
@@ -738,7 +776,10 @@ def cycle_tests(run, name, tests, force):
         f"CCLK clk 0 {INPUT_LOAD}",
         f"CRST rst_n 0 {INPUT_LOAD}",
         ".param " + " ".join(f"b{port}=0" for port in trim_ports().split()),
-        *[f"VT{k} {port}_s 0 {{vdd*b{port}}}\nRT{k} {port}_s {port} 2k\nCT{k} {port} 0 {INPUT_LOAD}"
+        # Each trim input is the test code's level plus a step source that moves it to the preset code's
+        # level in the preset cycles of a group that has one, and stays at zero otherwise
+        *[f"VT{k} {port}_s {port}_p {{vdd*b{port}}}\nVP{k} {port}_p 0 PWL(0 0 1 0)\n"
+          f"RT{k} {port}_s {port} 2k\nCT{k} {port} 0 {INPUT_LOAD}"
           for k, port in enumerate(trim_ports().split())],
         *[f"I{source.upper()} out_{source[-1]} 0 PWL(0 0 1 0)" for source in ("test_a", "test_b", "preset_a", "preset_b")],
         f"X1 vdd 0 clk rst_n {trim_ports()} bit out_a out_b orcite_analog_probe",
@@ -752,11 +793,14 @@ def cycle_tests(run, name, tests, force):
         "set num_threads=1",
         "save v(out_a) v(out_b) v(x1.foot)" + (" v(x1.vbias)" if bias_levels else ""),
     ]
-    for group, (code, members) in enumerate(groups.items()):
+    for group, ((code, preset_code), members) in enumerate(groups.items()):
         bank_a, bank_b = code_bits(code)
         levels = dict(zip(trim_ports().split(), bank_a + bank_b))
         lines += [f"alterparam b{port}={level}" for port, level in levels.items()]
         lines.append("reset")
+        for k, points in enumerate(preset_steps(code, preset_code, len(members), run.vdd)):
+            values = " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
+            lines.append(f"alter VP{k} pwl = [ {values} ]")
         for source, points in test_waves([tests[k] for k in members], force).items():
             values = " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
             lines.append(f"alter I{source.upper()} pwl = [ {values} ]")
@@ -892,10 +936,11 @@ def find_flips(run, centre, tau_guess, force):
 # Flip test currents
 
 class FlipRequest(NamedTuple):
-    """A code and prior bit at which the test current that flips the decision is wanted."""
+    """A code and prior bit, and the code that precedes it if any, at which the flipping test current is wanted."""
     prior: int
     code: int
     static: bool = False
+    preset_code: Optional[int] = None
 
 
 def flip_currents(run, requests, guesses, spreads, tau, label, fine, force):
@@ -918,7 +963,7 @@ def flip_currents(run, requests, guesses, spreads, tau, label, fine, force):
         for index, request in enumerate(requests):
             if results[index] is None:
                 for current in plans[index]:
-                    tests.append(Test(request.prior, request.code, current, request.static))
+                    tests.append(Test(request.prior, request.code, current, request.static, request.preset_code))
                     owners.append(index)
         if not tests:
             break
@@ -946,7 +991,8 @@ def flip_currents(run, requests, guesses, spreads, tau, label, fine, force):
             times = {current: time for current, (_, time) in found.items() if low - 4 * fine <= current <= high + 4 * fine}
             results[index], _ = interpolate_flip(times, low, high, tau)
             request = requests[index]
-            say(f"{label}: code {request.code}, prior {request.prior}{', static' if request.static else ''}: "
+            origin = f" from {request.preset_code}" if request.preset_code is not None else ""
+            say(f"{label}: code {request.code}{origin}, prior {request.prior}{', static' if request.static else ''}: "
                 f"flip at {results[index] * 1e9:.2f} nA between {low * 1e9:.2f} and {high * 1e9:.2f} nA")
     if None in results:
         raise RuntimeError(f"{label}: the flip currents did not narrow within 6 runs")

@@ -24,6 +24,7 @@ RELEASE_NS = RAMP_NS + RESET_LOW_NS
 CLOCK_LEAD_CYCLES = 2
 CAL_LIMIT = 170
 BIT_COUNT = 100
+WINDOW_LENGTH = 96
 MAX_CYCLES = CAL_LIMIT + BIT_COUNT + 2
 SLOW_NS = 4.0
 SETTLE_FRACTION = 0.01
@@ -159,7 +160,7 @@ def noise_windows(length):
     return [((cycle + 0.5) * PERIOD, (cycle + 0.5) * PERIOD + length) for cycle in range(first, first + MAX_CYCLES)]
 
 
-def noise_sources(run, psd, step, windows):
+def noise_sources(run, psd, step, windows, seed=None):
     """Seeded noise at both core nodes, as currents that ramp between samples step apart, within each window.
 
     Each node gives up the noise as charge, through NOISE_COUPLING to a table
@@ -169,7 +170,8 @@ def noise_sources(run, psd, step, windows):
     were, and the solver restarted at a tenth of the sample spacing after
     each, about four time points per sample.
     """
-    waves = [ramp_charge(wave) for wave in orcite_bench.noise_ramps(run.noise_seed, psd, step, windows)]
+    seed = run.noise_seed if seed is None else seed
+    waves = [ramp_charge(wave) for wave in orcite_bench.noise_ramps(seed, psd, step, windows)]
     if [time for time, _ in waves[0]] != [time for time, _ in waves[1]]:
         raise RuntimeError("the noise of the two nodes has different sample times")
     with open(run.folder / NOISE_TABLE, "w") as handle:
@@ -264,6 +266,43 @@ def calibration(rows):
     changes = [k for k in range(1, len(codes)) if codes[k] != codes[k - 1]]
     last_change = ordered[changes[-1]]["cycle"] if changes else 0
     return (last_change if done else max(len(calibrating), last_change)), done, held[-1]["code"]
+
+
+def round_away(total, count):
+    """total / count rounded to the nearest integer, halves away from zero, as the calibration rounds."""
+    if count < 1:
+        raise ValueError(f"{count} codes")
+    magnitude = (2 * abs(total) + count) // (2 * count)
+    return magnitude if total >= 0 else -magnitude
+
+
+def window_decisions(rows, length=WINDOW_LENGTH):
+    """(codes, bits) of the averaging window: the length codes before the first row with cal_done, and
+    the bit that each of them gave, read from the next row's rnd.
+
+    Raises where calibration never finished, ended on a rail without a window, or where the rounded
+    average of those codes is not the code held after them.
+    """
+    finished = [index for index, row in enumerate(rows) if row["cal_done"] == 1]
+    if not finished:
+        raise RuntimeError("calibration never finished, so there is no averaging window")
+    first = finished[0]
+    if rows[first]["cal_fail"] == 1:
+        raise RuntimeError(f"calibration ended on the rail at code {rows[first]['code']}, without a window")
+    if first < length:
+        raise RuntimeError(f"only {first} codes before cal_done, not a window of {length}")
+    codes = [row["code"] for row in rows[first - length:first]]
+    held = rows[first]["code"]
+    if round_away(sum(codes), length) != held:
+        raise RuntimeError(f"the {length} codes before cal_done average to {sum(codes) / length:.3f}, "
+                           f"which does not round to the held code {held}")
+    bits = [row["rnd"] for row in rows[first - length + 1:first + 1]]
+    return codes, bits
+
+
+def window_codes(rows, length=WINDOW_LENGTH):
+    """The codes applied in the averaging window, as window_decisions finds them."""
+    return window_decisions(rows, length)[0]
 
 
 def calibrated_bits(rows, count=BIT_COUNT):
@@ -364,35 +403,64 @@ def residual(balance, currents):
 
 def residual_currents(run, balance, code):
     """Flip test currents in A at a held code, after a 0 and after a 1, from noiseless runs."""
+    held, _ = flip_search(run, balance, code, changes=False)
+    return held
+
+
+def flip_search(run, balance, code, changes=True):
+    """Flip test currents in A at a code, held and, with changes, reached as the dither reaches it.
+
+    Returns ({prior: current} with the code held, {prior: current} with the code changed in the
+    precharge of the decision: from one code below after a 1 and from one code above after a 0).
+    Inside the trim range's ends only the change from inside is searched.
+    """
     unit = balance["unit_current"]
     requests = [FlipRequest(0, code), FlipRequest(1, code)]
-    spreads = [[-RESIDUAL_SPREAD_UNITS * unit, RESIDUAL_SPREAD_UNITS * unit]] * 2
-    found = orcite_bench.flip_currents(run, requests, [0.0, 0.0], spreads, balance["tau"] * 1e9, "residual",
-                                       RESIDUAL_FINE_UNITS * unit, PRESET_UNITS * unit)
-    return {request.prior: current for request, current in zip(requests, found)}
+    if changes:
+        requests += [FlipRequest(prior, code, preset_code=code + step) for prior, step in ((1, -1), (0, 1))
+                     if abs(code + step) <= 255]
+    spreads = [[-RESIDUAL_SPREAD_UNITS * unit, RESIDUAL_SPREAD_UNITS * unit]] * len(requests)
+    found = orcite_bench.flip_currents(run, requests, [0.0] * len(requests), spreads, balance["tau"] * 1e9,
+                                       "residual", RESIDUAL_FINE_UNITS * unit, PRESET_UNITS * unit)
+    held = {request.prior: current for request, current in zip(requests, found) if request.preset_code is None}
+    changed = {request.prior: current for request, current in zip(requests, found) if request.preset_code is not None}
+    return held, changed
 
 
-def main():
-    run = orcite_bench.Run()
+def code_change(balance, held, changed):
+    """Shift of the flip that a code change in the decision's own precharge causes, in noise sigmas.
 
-    # Size the noise at the balanced point
-    say("top: balanced point")
-    balance = orcite_bench.balanced_point(run)
+    Returns {prior: shift}, each the DC equivalent of the flip current with the code changed less that
+    with the code held after the same prior bit, and the worse shift in magnitude.
+    """
+    sigma = balance["sigma_n"]
+    if not sigma > 0:
+        raise ValueError(f"sigma_n {sigma} is not positive")
+    if not changed or set(changed) - set(held):
+        raise ValueError(f"changed flips for prior bits {sorted(changed)} against held ones for {sorted(held)}")
+    shifts = {prior: (dc_equivalent(balance, changed[prior]) - dc_equivalent(balance, held[prior])) / sigma
+              for prior in changed}
+    return shifts, max(shifts.values(), key=abs)
+
+
+def noise_setup(run, balance):
+    """(step, gain, window length) of the injected noise, sized at the balanced point."""
     step = noise_step(balance["tau"])
     gain = injected_gain(*read_transfer(run), step)
-    length = orcite_bench.noise_window(balance)
-    print(f"sigma_n_mv = {balance['sigma_n'] * 1e3:.6g}")
-    print(f"lsb_over_noise = {balance['lsb_over_noise']:.6g}")
-    print(f"tau_bp_ns = {balance['tau'] * 1e9:.6g}")
-    print(f"noise_window_ns = {length * 1e9:.6g}")
-    print(f"noise_step_ps = {step * 1e12:.6g}")
-    print(f"noise_gain = {gain:.6g}")
+    return step, gain, orcite_bench.noise_window(balance)
 
-    # Run calibration and the calibrated bits
-    say("top: transient with the calibration logic")
+
+def calibrate(run, balance, noise_size, seed=None):
+    """Calibration and the calibrated bits of one top transient with noise from seed; returns its figures.
+
+    noise_size is (step, gain, window length) from noise_setup. The result holds the figures that the top
+    bench prints, the log rows of the calibrating and calibrated cycles (rows) and the calibrated bits.
+    """
+    step, gain, length = noise_size
     windows = noise_windows(length)
-    noise = noise_sources(run, balance["current_psd"] / gain, step, windows)
+    noise = noise_sources(run, balance["current_psd"] / gain, step, windows, seed)
     grid_windows = [(start, start + GRID_LEAD + GRID_LENGTH_TAUS * balance["tau"]) for start, _ in windows]
+    cpu_before = run.cpu_seconds
     run.simulate("top", deck(run, noise + "\n" + step_grid(grid_windows, GRID_TAUS * balance["tau"])))
     data = measure.read_raw(run.folder / "top.raw")
     rows = read_log(run.folder / "harness.log")
@@ -407,7 +475,6 @@ def main():
     difference = data["v(out_a)"] - data["v(out_b)"]
     decision_step = max(decision_steps(time_axis, difference, [t for t, _ in cycles], OPEN_LEVEL * run.vdd))
     decision_step /= balance["tau"]
-    print(f"decision_step_tau = {decision_step:.6g}")
     if decision_step > DAMPING_STEP_TAUS:
         raise RuntimeError(f"a step of {decision_step:.3g} time constants passed over an open decision, "
                            "which gear can damp: the decisions of this run are not trustworthy")
@@ -442,35 +509,72 @@ def main():
     release_count = len(cycles)
     inside = (time_axis >= cycles[0][0]) & (time_axis < cycles[0][0] + release_count * PERIOD)
     points_per_cycle = numpy.count_nonzero(inside) / release_count
-    transient_cpu = run.cpu_seconds
 
-    print(f"ones_fraction = {statistics['ones_fraction']:.6g}")
-    print(f"resolve_ns = {max(held_times):.6g}")
-    print(f"slow_bits = {sum(t > SLOW_NS for t in held_times)}")
-    print(f"cal_cycles = {cal_cycles}")
-    print(f"cal_done = {int(done)}")
-    print(f"cal_fail = {cycles[held_index[0]][1]['cal_fail']}")
-    print(f"final_code = {final_code}")
-    print(f"imbalance_sigma = {imbalance_from_fraction(statistics['ones_fraction'], len(random_bits)):.6g}")
-    print(f"power_uw = {power_uw:.6g}")
-    for name in ("lag1_correlation", "conditional_entropy", "repeat_probability"):
-        if name in statistics:
-            print(f"{name} = {statistics[name]:.6g}")
-    print(f"bit_mismatches = {mismatched}")
-    print(f"reset_release_ns = {RELEASE_NS:.6g}")
-    print(f"vbias_settle_ns = {vbias_settle * 1e9:.6g}")
-    print(f"vcasc_settle_ns = {vcasc_settle * 1e9:.6g}")
-    print(f"points_per_cycle = {points_per_cycle:.6g}")
-    print(f"transient_cpu_s = {transient_cpu:.4g}")
+    figures = {
+        "decision_step_tau": decision_step,
+        "ones_fraction": statistics["ones_fraction"],
+        "resolve_ns": max(held_times),
+        "slow_bits": sum(t > SLOW_NS for t in held_times),
+        "cal_cycles": cal_cycles,
+        "cal_done": int(done),
+        "cal_fail": cycles[held_index[0]][1]["cal_fail"],
+        "final_code": final_code,
+        "imbalance_sigma": imbalance_from_fraction(statistics["ones_fraction"], len(random_bits)),
+        "power_uw": power_uw,
+        **{name: statistics[name] for name in ("lag1_correlation", "conditional_entropy", "repeat_probability")
+           if name in statistics},
+        "bit_mismatches": mismatched,
+        "reset_release_ns": RELEASE_NS,
+        "vbias_settle_ns": vbias_settle * 1e9,
+        "vcasc_settle_ns": vcasc_settle * 1e9,
+        "points_per_cycle": points_per_cycle,
+        "transient_cpu_s": run.cpu_seconds - cpu_before,
+    }
+    return {"figures": figures, "rows": [row for _, row in cycles], "bits": random_bits}
 
-    # Flip test currents at the held code, without noise
-    say(f"top: residual at code {final_code}")
-    currents = residual_currents(run, balance, final_code)
+
+def main():
+    run = orcite_bench.Run()
+
+    # Size the noise at the balanced point
+    say("top: balanced point")
+    balance = orcite_bench.balanced_point(run)
+    noise_size = noise_setup(run, balance)
+    step, gain, length = noise_size
+    print(f"sigma_n_mv = {balance['sigma_n'] * 1e3:.6g}")
+    print(f"lsb_over_noise = {balance['lsb_over_noise']:.6g}")
+    print(f"tau_bp_ns = {balance['tau'] * 1e9:.6g}")
+    print(f"noise_window_ns = {length * 1e9:.6g}")
+    print(f"noise_step_ps = {step * 1e12:.6g}")
+    print(f"noise_gain = {gain:.6g}")
+
+    # Run calibration and the calibrated bits
+    say("top: transient with the calibration logic")
+    result = calibrate(run, balance, noise_size)
+    figures = result["figures"]
+    for name in ("decision_step_tau", "ones_fraction", "resolve_ns", "slow_bits", "cal_cycles", "cal_done", "cal_fail",
+                 "final_code", "imbalance_sigma", "power_uw", "lag1_correlation", "conditional_entropy",
+                 "repeat_probability", "bit_mismatches", "reset_release_ns", "vbias_settle_ns", "vcasc_settle_ns",
+                 "points_per_cycle", "transient_cpu_s"):
+        if name in figures:
+            value = figures[name]
+            text = f"{value:.4g}" if name == "transient_cpu_s" else (f"{value}" if isinstance(value, int) else f"{value:.6g}")
+            print(f"{name} = {text}")
+
+    # Flip test currents at the held code and at the same code reached by a change, without noise
+    final_code = figures["final_code"]
+    say(f"top: residual and code change at code {final_code}")
+    currents, changed = flip_search(run, balance, final_code)
     residual_sigma, memory_sigma = residual(balance, currents)
+    shifts, worst = code_change(balance, currents, changed)
     print(f"flip_current_after_zero_na = {currents[0] * 1e9:.6g}")
     print(f"flip_current_after_one_na = {currents[1] * 1e9:.6g}")
     print(f"residual_sigma = {residual_sigma:.6g}")
     print(f"memory_sigma = {memory_sigma:.6g}")
+    for prior, name in ((1, "code_change_from_below_sigma"), (0, "code_change_from_above_sigma")):
+        if prior in shifts:
+            print(f"{name} = {shifts[prior]:.6g}")
+    print(f"code_change_sigma = {worst:.6g}")
     print(f"top_cpu_s = {run.cpu_seconds:.4g}")
     return 0
 

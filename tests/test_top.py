@@ -226,6 +226,39 @@ def test_residual_rejects_bad_input():
         top.residual(dict(balance, sigma_n=0.0), {0: 1e-9, 1: 2e-9})
 
 
+def test_code_change_known_currents():
+    # 20 nA from out_a is -0.2 mV; the change to 30 nA moves the flip by -0.1 mV, -0.1 sigma_n
+    balance = linear_balance()
+    shifts, worst = top.code_change(balance, {0: 20e-9, 1: -10e-9}, {0: 30e-9, 1: -12e-9})
+    assert shifts[0] == pytest.approx(-0.1, rel=1e-6)
+    assert shifts[1] == pytest.approx(0.02, rel=1e-6)
+    assert worst == pytest.approx(-0.1, rel=1e-6)
+
+
+def test_code_change_worst_in_both_orders():
+    balance = linear_balance()
+    _, worst = top.code_change(balance, {0: 20e-9, 1: -10e-9}, {0: 21e-9, 1: -40e-9})
+    assert worst == pytest.approx(0.3, rel=1e-6)
+    _, worst = top.code_change(balance, {0: -10e-9, 1: 20e-9}, {0: -40e-9, 1: 21e-9})
+    assert worst == pytest.approx(0.3, rel=1e-6)
+
+
+def test_code_change_at_a_rail_has_one_change():
+    balance = linear_balance()
+    shifts, worst = top.code_change(balance, {0: 20e-9, 1: -10e-9}, {1: -14e-9})
+    assert set(shifts) == {1} and worst == pytest.approx(0.04, rel=1e-6)
+
+
+def test_code_change_rejects_bad_input():
+    balance = linear_balance()
+    with pytest.raises(ValueError):
+        top.code_change(balance, {0: 20e-9, 1: -10e-9}, {})
+    with pytest.raises(ValueError):
+        top.code_change(balance, {1: -10e-9}, {0: 20e-9})
+    with pytest.raises(ValueError):
+        top.code_change(dict(balance, sigma_n=0.0), {0: 1e-9, 1: 2e-9}, {0: 1e-9})
+
+
 # Step check
 
 def test_decision_steps_known_grid():
@@ -248,3 +281,45 @@ def test_decision_steps_rejects_bad_input():
         top.decision_steps(time_axis[::-1], numpy.zeros(11), [1e-9], 0.1)
     with pytest.raises(ValueError):
         top.decision_steps(time_axis, numpy.zeros(11), [1e-9], 0.0)
+
+
+# Averaging window
+
+def test_round_away_vectors():
+    for total, code in ((-100, -1), (-48, -1), (-47, 0), (0, 0), (47, 0), (48, 1), (100, 1), (4848, 51)):
+        assert top.round_away(total, 96) == code
+    with pytest.raises(ValueError):
+        top.round_away(10, 0)
+
+
+def window_rows(codes, held, cal_fail=0):
+    # rnd of each row is the bit of the code before it: a 1 wherever the code then rose
+    rows = [{"cycle": k, "code": code, "cal_done": 0, "cal_fail": 0, "rnd": 0} for k, code in enumerate(codes)]
+    rows.append({"cycle": len(codes), "code": held, "cal_done": 1, "cal_fail": cal_fail, "rnd": 0})
+    for k in range(1, len(rows)):
+        rows[k]["rnd"] = int(rows[k]["code"] > rows[k - 1]["code"])
+    return rows
+
+
+def test_window_codes_before_cal_done():
+    codes = [64, 48, 52] + [50, 51] * 48
+    assert top.window_codes(window_rows(codes, 51)) == [50, 51] * 48
+    assert top.window_codes(window_rows([49, 50] * 48, 50)) == [49, 50] * 48
+
+
+def test_window_decisions_take_the_next_rnd():
+    codes = [64, 48, 52] + [50, 51] * 48
+    window, bits = top.window_decisions(window_rows(codes, 51))
+    assert window == [50, 51] * 48
+    assert bits == [1, 0] * 48
+
+
+def test_window_codes_rejects_bad_logs():
+    with pytest.raises(RuntimeError):
+        top.window_codes(window_rows([50, 51] * 48, 51)[:-1])
+    with pytest.raises(RuntimeError):
+        top.window_codes(window_rows([255] * 96, 255, cal_fail=1))
+    with pytest.raises(RuntimeError):
+        top.window_codes(window_rows([50, 51] * 40, 51))
+    with pytest.raises(RuntimeError):
+        top.window_codes(window_rows([50, 51] * 48, 50))

@@ -273,6 +273,40 @@ def test_recovery_garbled_or_missing_file_fails(tmp_path):
         orcite_bench.recovery(FakeRun(tmp_path, missing), {})
 
 
+# Preset codes
+
+def test_preset_steps_held_code_stays_at_zero():
+    for waves in (orcite_bench.preset_steps(5, None, 3, 1.2), orcite_bench.preset_steps(5, 5, 3, 1.2)):
+        assert len(waves) == 16
+        assert all(level(points, time) == 0 for points in waves for time in (0.0, 25e-9, 59e-9))
+
+
+def test_preset_steps_from_one_code_below():
+    # 50 to 49 turns bank A's bit 1 off and bit 0 on in the preset cycles
+    vdd = 1.2
+    waves = orcite_bench.preset_steps(50, 49, 2, vdd)
+    bit0, bit1 = waves[0], waves[1]
+    for time in (5e-9, 45e-9):
+        assert level(bit0, time) == pytest.approx(vdd)
+        assert level(bit1, time) == pytest.approx(-vdd)
+    change = PERIOD + orcite_bench.PRESET_STEP_DELAY
+    assert level(bit0, change - 1e-12) == pytest.approx(vdd)
+    for time in (change + orcite_bench.PRESET_STEP_EDGE, 35e-9, 3 * PERIOD + 1e-9):
+        assert level(bit0, time) == pytest.approx(0.0)
+        assert level(bit1, time) == pytest.approx(0.0)
+    assert all(level(points, 45e-9) == 0 for points in waves[2:])
+
+
+def test_preset_steps_across_the_sides():
+    # 1 to -1 is bank A's bit 0 in the test cycles and bank B's in the preset cycles
+    waves = orcite_bench.preset_steps(1, -1, 1, 1.0)
+    assert level(waves[0], 5e-9) == pytest.approx(-1.0)
+    assert level(waves[8], 5e-9) == pytest.approx(1.0)
+    assert level(waves[0], 35e-9) == 0 and level(waves[8], 35e-9) == 0
+    with pytest.raises(ValueError):
+        orcite_bench.preset_steps(1, 300, 1, 1.0)
+
+
 # Test and preset currents
 
 def level(points, time):
@@ -671,7 +705,21 @@ def test_flip_currents_known_answer(monkeypatch):
     for index, (name, tests, force) in enumerate(stub.calls):
         assert name == f"decision{index + 1}"
         assert force == 640e-9
-        assert all((test.prior, test.code, test.static) in {tuple(request) for request in requests} for test in tests)
+        assert all((test.prior, test.code, test.static, test.preset_code) in {tuple(request) for request in requests}
+                   for test in tests)
+
+
+def test_flip_currents_with_a_preset_code(monkeypatch):
+    # A code reached from the one below flips at a current 0.3 units higher than the held code
+    def flip_current(test):
+        return bank_flip_current(test) + (0.3 * UNIT if test.preset_code == test.code - 1 else 0.0)
+
+    stub = CurrentStub(flip_current)
+    monkeypatch.setattr(orcite_bench, "cycle_tests", stub)
+    requests = [FlipRequest(1, 12), FlipRequest(1, 12, preset_code=11)]
+    found = orcite_bench.flip_currents(None, requests, [0.0, 0.0], [5 * UNIT] * 2, TAU, "change", 2 * UNIT, 0.0)
+    assert found[1] - found[0] == pytest.approx(0.3 * UNIT, rel=1e-3)
+    assert {test.preset_code for _, tests, _ in stub.calls for test in tests} == {None, 11}
 
 
 def test_flip_currents_first_plan(monkeypatch):
