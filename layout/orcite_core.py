@@ -232,10 +232,12 @@ class Plan:
         first = self.rows.index(("centre", 3))
         self.centre_rows = range(first, first + len(CENTRE_BITS))
 
-        # Cascode rows of the band, bit 0's source rail level with bit 0's unit
-        self.band_bits = [7, 7, 5, 4, 3, 2, 1, 0, 6]
+        # Cascode rows of the band, bit 0's source rail level with bit 0's unit. The short cascodes come
+        # first, so that every gate lane rises beside them from the drivers below the band.
+        self.band_bits = [5, 4, 3, 2, 1, 0, 6, 7, 7]
         top_unit = self.row_y(self.centre_rows[-1])
-        self.band_y = [top_unit + 650 + BAND_ROW * (row - 7) for row in range(len(self.band_bits))]
+        first = self.band_bits.index(0)
+        self.band_y = [top_unit + 650 + BAND_ROW * (row - first) for row in range(len(self.band_bits))]
 
     @staticmethod
     def row_y(row):
@@ -332,7 +334,7 @@ def strap_level(plan, bit, rail_y):
 
 
 def cascode_row(p, plan, bit, y):
-    """One cascode device of a bank; returns its gate contact for the driver line.
+    """One cascode device of a bank; returns the right end of its gate bar for the gate lane.
 
     Every cascode starts next to the column, so its source rail to the units' strap or the bit's trunk
     stays short and its first drain lies under the core node's riser. Bits 4 to 7 reach their trunks on
@@ -370,10 +372,10 @@ def cascode_row(p, plan, bit, y):
         p.rect("Metal3", trunk - 190, rail_y - 100, source_x + 190, rail_y + 100)
         p.via("Metal2", trunk, rail_y)
 
-    # Gate contact at the bar's left end
+    # Gate contact at the bar's right end, away from the core node's riser
     bar = mos.bar
-    gate_x, gate_y = bar.left + 155, (bar.bottom + bar.top) // 2
-    p.stack("Metal1", "Metal4", gate_x, gate_y)
+    gate_x, gate_y = bar.right - 155, (bar.bottom + bar.top) // 2
+    p.via("Metal1", gate_x, gate_y)
     return gate_x, gate_y
 
 
@@ -529,113 +531,139 @@ def risers(d, plan, low, rails):
         frame.rect("Metal2", c - 1600, turn, c - 1400, rails["joint"])
 
 
-# Trim bit inverters and cascode gate drivers of one bank
-def logic_block(p, plan, bank, bits, y):
-    """Bit inverters and cascode drivers of the given bits in one row, drawn for bank a above the array.
+# Trim inverters and cascode gate drivers, in one slot a bit below the cascode band
+PULL_WIDTH = 0.3
+DRIVER_WIDTHS = [2.4, 2.4, 2.4, 2.4, 2.4, 2.4, 4.8, 4.8]      # PMOS from vcasc, by bit
+SLOT_BITS = [5, 4, 3, 2, 1, 0, 6, 7]         # left to right, in the order of the gate lanes
+SLOT_PITCH = 1150
+TALLEST = 4800                               # active of the widest driver PMOS
+LANE_X = {5: 23200, 4: 23900, 3: 24600, 2: 25300, 1: 26000, 0: 26600, 6: 27150, 7: 27700}
+STRAP_PITCH = 500
 
-    The rails run on to the axis, where they meet bank b's. Returns the Metal4 jog of each bit's driver
-    line and the rails' heights.
+
+def contact_top(width):
+    """Top of a single-finger device's contacts above its active bottom, in nm."""
+    return max(280, int(round(width * 1000)))
+
+
+def driver_levels(base):
+    """Heights of the rails, rows and shared gate bar of the driver slots, from the inverters' NMOS row at base."""
+    inverter_p = base + 1500
+    vdd = (inverter_p + 400, inverter_p + 580)
+    vdd_well = vdd[1] + 1000
+    tie = vdd_well + 400
+    vss = (tie + 900, tie + 1080)
+    bar = vss[1] + 360 + contact_top(PULL_WIDTH) + 380
+    vcasc = (bar + 560 + TALLEST + 400, bar + 560 + TALLEST + 580)
+    vcasc_well = vcasc[1] + 1000
+    return {"inverter_n": base, "inverter_p": inverter_p, "vss_low": (base - 540, base - 360), "vdd": vdd,
+            "vdd_well": vdd_well, "vss": vss, "bar": bar, "vcasc": vcasc, "vcasc_well": vcasc_well, "top": vcasc_well}
+
+
+def driver_slot(p, bit, x, levels):
+    """Inverter and cascode gate driver of one bit; returns its gate output and trim input points.
+
+    Every device has one finger. The driver's left contacts are the gate line and its right ones its
+    supplies, so the gate line runs up on Metal2 at the left and the inverted trim at the right.
     """
-    vss = (y - 540, y - 360)
-    driver_y = y + 1500          # the drivers' PMOS gates share the NMOS gate bars
-    vcasc = (driver_y + 400, driver_y + 580)
-    inverter_y = driver_y + 4200
-    vdd = (inverter_y + 400, inverter_y + 580)
-    x = plan.left
-    end_x = plan.centre
-    jogs = {}
-    right = x
-    for index, bit in enumerate(bits):
-        fingers = CASCODE_FINGERS[bit]
-        inv_n = Mos(p, "nmos", "0.15u", "0.13u", 1, x, y)
-        inv_p = Mos(p, "pmos", "0.15u", "0.13u", 1, x, inverter_y, gate="bottom")
-        drive = x + 1900
-        width = f"{0.15 * fingers:.2f}u"
-        drv_n = Mos(p, "nmos", width, "0.13u", fingers, drive, y)
-        drv_p = Mos(p, "pmos", width, "0.13u", fingers, drive, driver_y, gate="bottom")
+    bar = levels["bar"]
 
-        # Sources to the rails
-        for box in (inv_n.sources + drv_n.sources):
-            p.rect("Metal1", box.left, vss[0], box.right, box.bottom)
-        for box in drv_p.sources:
-            p.rect("Metal1", box.left, box.top, box.right, vcasc[1])
-        for box in inv_p.sources:
-            p.rect("Metal1", box.left, box.top, box.right, vdd[1])
+    # Inverter, its gates joined on one bar
+    inv_n = Mos(p, "nmos", "0.15u", "0.13u", 1, x, levels["inverter_n"])
+    inv_p = Mos(p, "pmos", "0.15u", "0.13u", 1, x, levels["inverter_p"], gate="bottom")
+    p.rect("Metal1", inv_n.contacts[0].left, levels["vss_low"][1], inv_n.contacts[0].right, inv_n.contacts[0].bottom)
+    p.rect("Metal1", inv_p.contacts[0].left, inv_p.contacts[0].top, inv_p.contacts[0].right, levels["vdd"][1])
+    inverter_bar_y = (inv_n.bar.bottom + inv_n.bar.top) // 2
+    p.rect("Metal1", x - 55, inv_n.bar.bottom, inv_n.bar.right, inv_p.bar.top)
+    trim_x = x + 100
+    p.stack("Metal1", "Metal4", trim_x, inverter_bar_y)
 
-        # Input to both inverter gates
-        source_x = Mos.centre(inv_n.sources[0])[0]
-        gate_x = source_x - 100
-        for mos in (inv_n, inv_p):
-            bar = mos.bar
-            p.rect("Metal1", min(bar.left, gate_x - 155), bar.bottom, max(bar.right, gate_x + 155), bar.top)
-            p.via("Metal1", gate_x, (bar.bottom + bar.top) // 2)
-        low, high = Mos.centre(inv_n.bar)[1], Mos.centre(inv_p.bar)[1]
-        p.rect("Metal2", gate_x - 100, low, gate_x + 100, high)
-        p.label("Metal2", f"trim_{bank}{bit}", gate_x, (low + high) // 2)
+    # Pull-down and PMOS driver on a shared bar at one height for every slot
+    width = DRIVER_WIDTHS[bit]
+    pull_n = Mos(p, "nmos", f"{PULL_WIDTH:g}u", "0.13u", 1, x, bar - 380 - contact_top(PULL_WIDTH))
+    drive_p = Mos(p, "pmos", f"{width:g}u", "0.13u", 1, x, bar + 560 + contact_top(width), gate="bottom")
+    p.rect("Metal1", pull_n.contacts[1].left, levels["vss"][1], pull_n.contacts[1].right, pull_n.contacts[1].bottom)
+    p.rect("Metal1", drive_p.contacts[1].left, drive_p.contacts[1].top, drive_p.contacts[1].right, levels["vcasc"][0])
+    p.rect("Metal1", pull_n.bar.left, bar, x + 800, bar + 180)
 
-        # Inverter output to both driver gates
-        drain_x = Mos.centre(inv_n.drains[0])[0]
-        n_y, p_y = Mos.centre(inv_n.drains[0])[1], Mos.centre(inv_p.drains[0])[1]
-        p.via("Metal1", drain_x, n_y)
-        p.via("Metal1", drain_x, p_y)
-        p.rect("Metal2", drain_x - 100, n_y, drain_x + 100, p_y)
-        bar_n, bar_p = drv_n.bar, drv_p.bar
-        p.rect("Metal1", min(bar_n.left, bar_p.left), bar_n.bottom, max(bar_n.right, bar_p.right), bar_p.top)
-        join_y = (bar_n.top + bar_p.bottom) // 2
-        join_x = min(bar_n.left, bar_p.left) + 155
-        p.via("Metal1", join_x, join_y)
-        p.rect("Metal2", drain_x - 100, join_y - 100, join_x, join_y + 100)
+    # Inverted trim from the inverter's drains to the driver bar
+    inverter_x = Mos.centre(inv_n.contacts[1])[0]
+    for mos in (inv_n, inv_p):
+        p.via("Metal1", inverter_x, Mos.centre(mos.contacts[1])[1])
+    p.via("Metal1", inverter_x, bar + 90)
+    p.rect("Metal2", inverter_x - 100, Mos.centre(inv_n.contacts[1])[1], inverter_x + 100, bar + 90)
 
-        # Driver outputs to the bit's line
-        end = max(box.right for box in drv_n.contacts) + 500
-        for mos in (drv_n, drv_p):
-            level = Mos.centre(mos.drains[0])[1]
-            for box in mos.drains:
-                p.via("Metal1", Mos.centre(box)[0], level)
-            p.rect("Metal2", Mos.centre(mos.drains[0])[0] - 190, level - 190, end + 190, level + 190)
-            p.via("Metal2", end, level)
-        jog_y = y - 1400 - 700 * index
-        top_y = Mos.centre(drv_p.drains[0])[1]
-        p.rect("Metal3", end - 100, jog_y, end + 100, top_y)
-        p.via("Metal3", end, jog_y)
-        jogs[bit] = (end, jog_y)
-        right = end + 600
-        x = right
+    # Gate line from both drains
+    gate_x = x + 150
+    p.via("Metal1", gate_x, Mos.centre(pull_n.contacts[0])[1])
+    p.via("Metal1", gate_x, drive_p.contacts[0].bottom + 150)
+    return {"gate": (gate_x, Mos.centre(pull_n.contacts[0])[1]), "trim": (trim_x, inverter_bar_y)}
 
-    # Rails, wells and taps
-    p.rect("Activ", plan.left - 200, vss[0] - 900, end_x, vss[0] - 300)
-    p.rect("pSD", plan.left - 230, vss[0] - 930, end_x, vss[0] - 270)
-    p.rect("Substrate", plan.left - 200, vss[0] - 900, end_x, vss[0] - 300)
-    p.rect("Metal1", plan.left - 200, vss[0] - 850, end_x, vss[1])
-    for cx in range(plan.left, end_x - 400, 500):
-        p.rect("Cont", cx, vss[0] - 680, cx + 160, vss[0] - 520)
-    for rail, base, name in ((vcasc, driver_y, "vcasc"), (vdd, inverter_y, "VDD")):
-        p.rect("Metal1", plan.left - 200, rail[0], end_x, rail[1] + 700)
-        p.rect("Activ", plan.left - 100, rail[1] + 150, end_x, rail[1] + 650)
-        for cx in range(plan.left, end_x - 400, 500):
+
+def driver_block(p, plan, bank, base):
+    """Driver slots of one bank between its column and the axis, with their rails, wells and ties.
+
+    Returns each bit's slot points and the rails' heights.
+    """
+    levels = driver_levels(base)
+    c = plan.centre
+    first = plan.right + 800
+    slots = {}
+    for index, bit in enumerate(SLOT_BITS):
+        slots[bit] = driver_slot(p, bit, first + index * SLOT_PITCH, levels)
+    right = c
+
+    # VSS rails over substrate ties, joined to the column's inner VSS strap
+    for rail in (levels["vss_low"], levels["vss"]):
+        tie = (rail[0] - 900, rail[0] - 300)
+        p.rect("Activ", plan.right + 400, tie[0], right, tie[1])
+        p.rect("pSD", plan.right + 370, tie[0] - 30, right, tie[1] + 30)
+        p.rect("Substrate", plan.right + 400, tie[0], right, tie[1])
+        for cx in range(plan.right + 600, right - 300, 500):
+            p.rect("Cont", cx, tie[0] + 220, cx + 160, tie[0] + 380)
+        p.rect("Metal1", plan.left + 16830, tie[0] + 50, right, rail[1])
+
+    # VDD and vcasc rails with their well taps
+    for rail, well_bottom, well_top in ((levels["vdd"], levels["inverter_p"] - 600, levels["vdd_well"]),
+                                        (levels["vcasc"], levels["bar"] + 200, levels["vcasc_well"])):
+        p.rect("Metal1", first - 300, rail[0], right, rail[1] + 700)
+        p.rect("Activ", first - 200, rail[1] + 150, right, rail[1] + 650)
+        for cx in range(first, right - 300, 500):
             p.rect("Cont", cx, rail[1] + 320, cx + 160, rail[1] + 480)
-        p.rect("NWell", plan.left - 500, base - 600, end_x, rail[1] + 1000)
-    p.rect("pSD", plan.left - 100, driver_y - 600, end_x, driver_y + 300)
-    p.rect("pSD", plan.left - 100, inverter_y - 600, end_x, inverter_y + 300)
-    return {"jogs": jogs, "vss": vss, "vcasc": vcasc, "vdd": vdd, "right": right, "top": vdd[1] + 1000}
+        p.rect("NWell", first - 450, well_bottom, right, well_top)
+    p.rect("pSD", first - 200, levels["inverter_p"] - 600, right, levels["inverter_p"] + 300)
+    p.rect("pSD", first - 200, levels["bar"] + 200, right, levels["vcasc"][0] - 100)
+    if bank == "a":
+        p.label("Metal1", "vcasc", c - 200, (levels["vcasc"][0] + levels["vcasc"][1]) // 2)
+    return {"slots": slots, "levels": levels, "first": first}
 
 
-# Bits whose logic lies above and below the array. Each list is ordered so that no driver line crosses
-# another on Metal4.
-UPPER_BITS = [3, 2, 1, 0, 6]
-LOWER_BITS = [4, 5, 7]
+def gate_lanes(p, block, gates):
+    """Each slot's gate line up to its strap, across to its lane and up the lane to the bit's cascode bars.
 
-
-def driver_lines(p, plan, block, bits, gates, x):
-    """Metal4 from each driver's jog across to its own column line and down to the bit's cascode gates."""
-    for bit in bits:
-        end, jog_y = block["jogs"][bit]
-        p.rect("Metal4", min(x, end) - 100, jog_y - 100, max(x, end) + 100, jog_y + 100)
+    The straps step down from left to right, so no strap crosses a lane or another slot's gate line.
+    """
+    top = block["levels"]["top"]
+    for index, bit in enumerate(SLOT_BITS):
+        gate_x, low = block["slots"][bit]["gate"]
+        lane = LANE_X[bit]
+        strap = top + STRAP_PITCH * (len(SLOT_BITS) - index)
+        p.rect("Metal2", gate_x - 100, low, gate_x + 100, strap + 100)
+        p.via("Metal2", gate_x, strap)
+        p.rect("Metal3", gate_x - 100, strap - 100, lane + 100, strap + 100)
         levels = [gate_y for _, gate_y in gates[bit]]
-        p.rect("Metal4", x - 100, min(levels) - 100, x + 100, jog_y + 100)
-        for gate_x, gate_y in gates[bit]:
-            p.rect("Metal4", x - 100, gate_y - 100, gate_x, gate_y + 100)
-        x += 800
+        p.rect("Metal3", lane - 100, strap - 100, lane + 100, max(levels) + 100)
+        for gate_x_bar, gate_y in gates[bit]:
+            p.via("Metal2", lane, gate_y)
+            p.rect("Metal2", gate_x_bar - 100, gate_y - 100, lane + 100, gate_y + 100)
+
+
+def trim_pins(p, plan, bank, block, bottom):
+    """Trim inputs on Metal4 from the bottom edge up to each slot's inverter, labelled at the edge."""
+    for bit in SLOT_BITS:
+        x, y = block["slots"][bit]["trim"]
+        p.rect("Metal4", x - 100, bottom, x + 100, y + 100)
+        p.label("Metal4", f"trim_{bank}{bit}", x, bottom + 200)
 
 
 def main():
@@ -644,14 +672,15 @@ def main():
     d = Drawing("orcite_core")
     plan = Plan()
     c = plan.centre
-    print("layout: bank columns, cascode band, pair and logic of orcite_core")
+    print("layout: bank columns, cascode band, pair and drivers of orcite_core")
 
     # Pair above the band, with the core node risers
     pair_y = plan.band_y[-1] + 4500
     rails = pair_block(d, plan, pair_y)
     risers(d, plan, plan.band_y[0] + 150, rails)
 
-    logic_y = plan.top + 5500
+    driver_base = 19800
+    bottom = -1500
     for bank, upper in (("a", d), ("b", Mirror(d, c))):
         lower = Flip(upper, plan.level)
 
@@ -670,32 +699,25 @@ def main():
         for bit, y in zip(plan.band_bits, plan.band_y):
             gates.setdefault(bit, []).append(cascode_row(upper, plan, bit, y))
 
-        # Logic above and below the array
-        blocks = {}
-        for frame, bits, name in ((upper, UPPER_BITS, "upper"), (lower, LOWER_BITS, "lower")):
-            block = logic_block(frame, plan, bank, bits, logic_y)
-            frame.rect("Metal1", plan.tie + 50, plan.top, plan.tie + TIE - 50, block["vss"][1])
-            frame.rect("Metal1", plan.tie + 50, block["vss"][0] - 850, plan.left, block["vss"][1])
-            blocks[name] = block
-        driver_lines(upper, plan, blocks["upper"], UPPER_BITS, gates, plan.left + 1000)
-        flipped = {bit: [(x, 2 * plan.level - y) for x, y in gates[bit]] for bit in LOWER_BITS}
-        driver_lines(lower, plan, blocks["lower"], LOWER_BITS, flipped, plan.left + 5000)
+        # Drivers below the band, their gate lanes and the trim inputs from the bottom edge
+        block = driver_block(upper, plan, bank, driver_base)
+        gate_lanes(upper, block, gates)
+        trim_pins(upper, plan, bank, block, bottom)
 
-        # Supply risers on Metal5 outside the ties, clear of the core nodes
-        for name, x in (("vdd", plan.tie - 1500), ("vcasc", plan.tie - 2700)):
-            rail = blocks["upper"][name]
-            y = (rail[0] + rail[1]) // 2
-            for frame in (upper, lower):
-                frame.rect("Metal1", x - 190, rail[0], plan.left, rail[1])
-                frame.stack("Metal1", "Metal5", x, y)
-            upper.rect("Metal5", x - 200, 2 * plan.level - y, x + 200, y)
+        # VDD riser on Metal5 outside the tie, from the drivers' rail to the pair's
+        riser_x = plan.tie - 1500
+        vdd = block["levels"]["vdd"]
+        vdd_y = (vdd[0] + vdd[1]) // 2
+        landing = block["first"] - 410
+        upper.rect("Metal1", landing - 155, vdd[0], block["first"] - 300, vdd[1])
+        upper.stack("Metal1", "Metal5", landing, vdd_y)
+        upper.rect("Metal5", riser_x - 200, vdd_y - 200, landing + 190, vdd_y + 200)
+        upper.rect("Metal5", riser_x - 200, vdd_y - 200, riser_x + 200, rails["vdd"] + 200)
         upper.stack("Metal1", "Metal5", rails["vdd_x"], rails["vdd"])
-        upper.rect("Metal5", plan.tie - 1700, rails["vdd"] - 200, rails["vdd_x"] + 200, rails["vdd"] + 200)
+        upper.rect("Metal5", riser_x - 200, rails["vdd"] - 200, rails["vdd_x"] + 200, rails["vdd"] + 200)
         if bank == "a":
             d.label("Metal2", "vbias", plan.left + 4000, vbias_line)
             d.label("Metal1", "VSS", plan.tie + TIE // 2, plan.top // 2)
-            vcasc = blocks["upper"]["vcasc"]
-            d.label("Metal1", "vcasc", c - 400, (vcasc[0] + vcasc[1]) // 2)
 
     # Substrate ties by the band and the pair
     y = plan.band_y[-1] + 1500
@@ -734,7 +756,7 @@ def picture(gds, png):
     view.load_layer_props(str(KIT.parent / "tech" / "sg13g2.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(png), 400, 750)
+    view.save_image(str(png), 400, 580)
     print(f"wrote {png}")
 
 

@@ -56,26 +56,31 @@ XNI7 trim_n7 trim7 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p
 XPI7 trim_n7 trim7 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * Cascode gate drivers, supplied from vcasc
-* The PMOS has its own well at vcasc, so it turns on with vcasc of drive and
-* no body effect; with its gate at VDD it is off by VDD - vcasc. The falling
-* core node pulls each enabled cascode gate down through its overlap at every
-* release, so both devices grow with the fingers at the core node and every
-* gate dips and recovers alike: minimum drivers left bit 7 worth 148 units in
-* the decision instead of 128.
-XND0 g0 trim_n0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPD0 g0 trim_n0 vcasc vcasc sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XND1 g1 trim_n1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPD1 g1 trim_n1 vcasc vcasc sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XND2 g2 trim_n2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPD2 g2 trim_n2 vcasc vcasc sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XND3 g3 trim_n3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPD3 g3 trim_n3 vcasc vcasc sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XND4 g4 trim_n4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
-XPD4 g4 trim_n4 vcasc vcasc sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
-XND5 g5 trim_n5 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-XPD5 g5 trim_n5 vcasc vcasc sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-XND6 g6 trim_n6 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u
-XPD6 g6 trim_n6 vcasc vcasc sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u
-XND7 g7 trim_n7 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u
-XPD7 g7 trim_n7 vcasc vcasc sg13_lv_pmos w=2.4u l=0.13u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u
+* Each driver sits below the cascode band, and its gate line rises on a lane of
+* its own to the cascode. Drawn along the array from its ends, the lines were
+* 50 um long with 4.4 fF to their neighbours: a bit turned on beside one turned
+* off started from -0.2 V and was still rising 10 ns later, so the core node was
+* pulled 2 to 14 units harder at the release than with the code held. A line
+* is still 4 to 12 fF, more than its cascode's gate, and the PMOS has only vcasc
+* of drive, so it is wide: at ss_cold 2.4 um brings 7 fF within 10 mV of vcasc
+* in 3.3 ns, where a 0.3 um transmission gate left a new gate 10 to 30 mV low
+* at the release. Bits 6 and 7 carry the longest lines and the widest gates.
+* The pull-down shares the PMOS's input, so the two never conduct together.
+* The PMOS has its own well at vcasc, so it turns on with no body effect.
+XND0 g0 trim_n0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPD0 g0 trim_n0 vcasc vcasc sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XND1 g1 trim_n1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPD1 g1 trim_n1 vcasc vcasc sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XND2 g2 trim_n2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPD2 g2 trim_n2 vcasc vcasc sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XND3 g3 trim_n3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPD3 g3 trim_n3 vcasc vcasc sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XND4 g4 trim_n4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPD4 g4 trim_n4 vcasc vcasc sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XND5 g5 trim_n5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPD5 g5 trim_n5 vcasc vcasc sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XND6 g6 trim_n6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPD6 g6 trim_n6 vcasc vcasc sg13_lv_pmos w=4.8u l=0.13u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
+XND7 g7 trim_n7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPD7 g7 trim_n7 vcasc vcasc sg13_lv_pmos w=4.8u l=0.13u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
 .ends orcite_trim
