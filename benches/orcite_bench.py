@@ -170,8 +170,11 @@ def balance_circuit(clock):
     ]
 
 
-def bias_nodes(vectors):
-    """{node: level} of vbias, vcasc and every node of orcite_bias's own level among the vectors of an operating point."""
+def bias_nodes(vectors, with_bias=True):
+    """{node: level} of vbias, vcasc and every node of orcite_bias's own level among the vectors of an operating point.
+
+    with_bias is False for a probe in which bench sources stand in for orcite_bias, which has no node of its own.
+    """
     levels = {}
     for name, values in vectors.items():
         match = re.fullmatch(r"v\((x1\.(?:vbias|vcasc|xbias\.[^.#()]+))\)", name)
@@ -180,8 +183,11 @@ def bias_nodes(vectors):
     missing = [node for node in ("x1.vbias", "x1.vcasc") if node not in levels]
     if missing:
         raise RuntimeError(f"the start operating point has no {', '.join(missing)}")
-    if not any(node.startswith("x1.xbias.") for node in levels):
+    has_bias = any(node.startswith("x1.xbias.") for node in levels)
+    if with_bias and not has_bias:
         raise RuntimeError("the start operating point has no node of orcite_bias (instance x1.xbias)")
+    if has_bias and not with_bias:
+        raise RuntimeError("the start operating point has nodes of orcite_bias, which the probe should not hold")
     wrong = [node for node, level in levels.items() if not numpy.isfinite(level)]
     if wrong:
         raise RuntimeError(f"the start operating point has no finite level at {', '.join(wrong)}")
@@ -201,7 +207,13 @@ def bias_start(run):
     """Levels of the bias nodes at code 0 with the clock high, where the precharged core has one DC solution."""
     lines = [*balance_circuit("{vdd}"), ".control", "set num_threads=1", "op", "write start.raw", ".endc"]
     run.simulate("start", "\n".join(lines))
-    return bias_nodes(measure.read_raw(run.folder / "start.raw"))
+    return bias_nodes(measure.read_raw(run.folder / "start.raw"), probe_has_bias(run.probe))
+
+
+def probe_has_bias(probe):
+    """True where the probe subcircuit, or orcite_analog's own for None, instantiates orcite_bias."""
+    text = probe_subcircuit() if probe is None else probe
+    return bool(re.search(r"(?im)^x\S*\s.*\borcite_bias\s*$", text))
 
 
 def balanced_point(run):

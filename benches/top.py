@@ -403,28 +403,27 @@ def residual(balance, currents):
 
 def residual_currents(run, balance, code):
     """Flip test currents in A at a held code, after a 0 and after a 1, from noiseless runs."""
-    held, _ = flip_search(run, balance, code, changes=False)
-    return held
+    return flip_search(run, balance, [FlipRequest(0, code), FlipRequest(1, code)], "residual")
 
 
-def flip_search(run, balance, code, changes=True):
-    """Flip test currents in A at a code, held and, with changes, reached as the dither reaches it.
+def change_currents(run, balance, code):
+    """Flip test currents in A at a code changed in the decision's own precharge, as the dither reaches it.
 
-    Returns ({prior: current} with the code held, {prior: current} with the code changed in the
-    precharge of the decision: from one code below after a 1 and from one code above after a 0).
-    Inside the trim range's ends only the change from inside is searched.
+    Returns {prior: current}: from one code below after a 1 and from one code above after a 0, each
+    only where that code lies inside the trim range.
     """
+    requests = [FlipRequest(prior, code, preset_code=code + step) for prior, step in ((1, -1), (0, 1))
+                if abs(code + step) <= 255]
+    return flip_search(run, balance, requests, "change")
+
+
+def flip_search(run, balance, requests, label):
+    """{prior: flip test current in A} for requests of one code, from noiseless runs about zero current."""
     unit = balance["unit_current"]
-    requests = [FlipRequest(0, code), FlipRequest(1, code)]
-    if changes:
-        requests += [FlipRequest(prior, code, preset_code=code + step) for prior, step in ((1, -1), (0, 1))
-                     if abs(code + step) <= 255]
     spreads = [[-RESIDUAL_SPREAD_UNITS * unit, RESIDUAL_SPREAD_UNITS * unit]] * len(requests)
     found = orcite_bench.flip_currents(run, requests, [0.0] * len(requests), spreads, balance["tau"] * 1e9,
-                                       "residual", RESIDUAL_FINE_UNITS * unit, PRESET_UNITS * unit)
-    held = {request.prior: current for request, current in zip(requests, found) if request.preset_code is None}
-    changed = {request.prior: current for request, current in zip(requests, found) if request.preset_code is not None}
-    return held, changed
+                                       label, RESIDUAL_FINE_UNITS * unit, PRESET_UNITS * unit)
+    return {request.prior: current for request, current in zip(requests, found)}
 
 
 def code_change(balance, held, changed):
@@ -561,20 +560,29 @@ def main():
             text = f"{value:.4g}" if name == "transient_cpu_s" else (f"{value}" if isinstance(value, int) else f"{value:.6g}")
             print(f"{name} = {text}")
 
-    # Flip test currents at the held code and at the same code reached by a change, without noise
+    # Flip test currents at the held code, without noise
     final_code = figures["final_code"]
-    say(f"top: residual and code change at code {final_code}")
-    currents, changed = flip_search(run, balance, final_code)
+    say(f"top: residual at code {final_code}")
+    currents = residual_currents(run, balance, final_code)
     residual_sigma, memory_sigma = residual(balance, currents)
-    shifts, worst = code_change(balance, currents, changed)
     print(f"flip_current_after_zero_na = {currents[0] * 1e9:.6g}")
     print(f"flip_current_after_one_na = {currents[1] * 1e9:.6g}")
     print(f"residual_sigma = {residual_sigma:.6g}")
     print(f"memory_sigma = {memory_sigma:.6g}")
-    for prior, name in ((1, "code_change_from_below_sigma"), (0, "code_change_from_above_sigma")):
-        if prior in shifts:
-            print(f"{name} = {shifts[prior]:.6g}")
-    print(f"code_change_sigma = {worst:.6g}")
+
+    # The same code reached by a change in the decision's own precharge. A search that does not
+    # narrow leaves the code change figures out, so that their row fails, and keeps the others.
+    say(f"top: code change at code {final_code}")
+    try:
+        changed = change_currents(run, balance, final_code)
+    except RuntimeError as error:
+        say(f"top: no code change figure: {error}")
+    else:
+        shifts, worst = code_change(balance, currents, changed)
+        for prior, name in ((1, "code_change_from_below_sigma"), (0, "code_change_from_above_sigma")):
+            if prior in shifts:
+                print(f"{name} = {shifts[prior]:.6g}")
+        print(f"code_change_sigma = {worst:.6g}")
     print(f"top_cpu_s = {run.cpu_seconds:.4g}")
     return 0
 

@@ -127,6 +127,21 @@ def test_bias_nodes_needs_a_node_of_the_bias():
         orcite_bench.bias_nodes(vectors)
 
 
+def test_bias_nodes_without_the_bias_for_bench_sources():
+    vectors = {name: value for name, value in start_vectors().items() if "xbias" not in name}
+    assert orcite_bench.bias_nodes(vectors, with_bias=False) == {"x1.vbias": pytest.approx(0.26709),
+                                                                 "x1.vcasc": pytest.approx(0.54688)}
+    with pytest.raises(RuntimeError, match="should not hold"):
+        orcite_bench.bias_nodes(start_vectors(), with_bias=False)
+
+
+def test_probe_has_bias():
+    assert orcite_bench.probe_has_bias(None)
+    sources = ".subckt orcite_analog_probe VDD VSS vbias\nVBIAS vbias VSS 0.2\nXCB1 vbias VSS cap_cmim w=70u l=70u\n.ends\n"
+    assert not orcite_bench.probe_has_bias(sources)
+    assert orcite_bench.probe_has_bias(sources.replace("VBIAS vbias VSS 0.2", "XBIAS VDD VSS rst_n vbias vcasc orcite_bias"))
+
+
 def test_bias_nodes_fails_on_a_level_that_is_not_finite():
     vectors = start_vectors()
     vectors["v(x1.xbias.follow_top)"] = numpy.array([float("nan")])
