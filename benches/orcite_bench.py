@@ -797,9 +797,12 @@ def cycle_tests(run, name, tests, force):
         f"X1 vdd 0 clk rst_n {trim_ports()} bit out_a out_b orcite_analog_probe",
         "CBIT bit 0 2f",
         NODE_TIES,
-        # Start each group's operating point from the bias nodes of the precharged start and the bias
-        # levels of the balanced point; from zero the leakage-held bias nodes fail gmin stepping
-        *(nodeset_lines({**(start_levels or {}), "x1.vbias": bias_levels[0], "x1.vcasc": bias_levels[1]})
+        # Start each group's operating point from the bias nodes of the precharged start, the bias
+        # levels of the balanced point and both core nodes at the supply, where the clock holds them;
+        # from zero the leakage-held bias nodes fail gmin stepping, and without the core nodes the
+        # group at code -1 of ss_cold sample 1 fell back to a transient operating point
+        *(nodeset_lines({**(start_levels or {}), "x1.vbias": bias_levels[0], "x1.vcasc": bias_levels[1],
+                         "out_a": run.vdd, "out_b": run.vdd})
           if bias_levels else []),
         ".control",
         "set num_threads=1",

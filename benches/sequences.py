@@ -2,8 +2,10 @@
 
 import copy
 import math
+import os
 import statistics as stats
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -99,6 +101,19 @@ def window_offsets(window_means, flips, lsb_over_noise):
     return stats.fmean(offsets), max(offsets, key=abs)
 
 
+def calibrate_sequence(job):
+    """(figures, window codes, window bits, CPU seconds) of the calibration with noise sequence index."""
+    run, balance, noise_size, index = job
+    sequence = copy.copy(run)
+    sequence.folder = run.folder / f"sequence{index + 1}"
+    sequence.folder.mkdir(exist_ok=True)
+    sequence.cpu_seconds = 0.0
+    say(f"sequences: sequence {index + 1} of {SEQUENCE_COUNT}")
+    result = top.calibrate(sequence, balance, noise_size, run.noise_seed + SEED_STEP * index)
+    codes, bits = top.window_decisions(result["rows"])
+    return result["figures"], codes, bits, sequence.cpu_seconds
+
+
 def main():
     run = orcite_bench.Run()
 
@@ -110,18 +125,14 @@ def main():
     print(f"lsb_over_noise = {balance['lsb_over_noise']:.6g}")
     print(f"unit_current_na = {balance['unit_current'] * 1e9:.6g}")
 
-    # Calibrate once for every noise sequence, each run in a folder of its own
+    # Calibrate once for every noise sequence, side by side, each in a folder of its own
+    jobs = [(run, balance, noise_size, index) for index in range(SEQUENCE_COUNT)]
+    with ProcessPoolExecutor(max_workers=min(SEQUENCE_COUNT, os.cpu_count() or 1)) as pool:
+        outcomes = list(pool.map(calibrate_sequence, jobs))
     results, decisions = [], []
-    for index in range(SEQUENCE_COUNT):
-        sequence = copy.copy(run)
-        sequence.folder = run.folder / f"sequence{index + 1}"
-        sequence.folder.mkdir(exist_ok=True)
-        sequence.cpu_seconds = 0.0
-        say(f"sequences: sequence {index + 1} of {SEQUENCE_COUNT}")
-        result = top.calibrate(sequence, balance, noise_size, run.noise_seed + SEED_STEP * index)
-        run.cpu_seconds += sequence.cpu_seconds
-        codes, bits = top.window_decisions(result["rows"])
-        results.append((result["figures"], stats.fmean(codes)))
+    for figures, codes, bits, cpu_seconds in outcomes:
+        run.cpu_seconds += cpu_seconds
+        results.append((figures, stats.fmean(codes)))
         decisions += list(zip(codes, bits))
 
     # Find the noiseless flip between two adjacent held codes, starting from the codes that the sequences hold
