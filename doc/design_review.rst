@@ -268,3 +268,22 @@ in ``signoff/pending`` with their best figures.
        noisy decisions around the flip code is to be compared with the model's noise, outside CI.
      - top bench noise windows from the falling edge; the decision-noise comparison waits for the
        model
+
+Found on the compact core
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R30
+     - A code changed in the decision's precharge pulled the node up to 14 units harder than held,
+       so calibration settled two codes low.
+     - high
+     - Drivers below the band, own gate lanes, wide PMOS.
+     - sequences bench ``window_balance``; top ``code_change_sigma``

@@ -20,7 +20,7 @@ noise, then holds the code. A latch holds each resolved bit, and `rnd` delivers 
 | Block | Source | Function |
 |---|---|---|
 | orcite_core | spice/orcite_core.spice | Cross-coupled pair, precharge PMOS, NMOS footer, both trim banks |
-| orcite_trim | spice/orcite_trim.spice | One side's static bank: per bit one source of 2^k fingers on vbias under a cascode at the core node, whose gate a driver from vcasc switches between vcasc and VSS |
+| orcite_trim | spice/orcite_trim.spice | One side's static bank: per bit one source of 2^k fingers on vbias under a cascode at the core node, whose gate a PMOS driver from vcasc, placed below the cascodes, switches between vcasc and VSS |
 | orcite_bias | spice/orcite_bias.spice | vbias (triode and poly-resistor branches, 53 pF hold) and vcasc for the bank, precharged through a replica while rst_n is low |
 | orcite_clkbuf | spice/orcite_clkbuf.spice | `pre_n` and `foot` from `clk`, the footer about two gate delays behind |
 | orcite_latch | spice/orcite_latch.spice | Matched inverters on both core nodes, then a NOR latch |
@@ -34,69 +34,74 @@ resolved high. `cal_code` and `ovr_code` are {side, magnitude}, where side 1 sel
 
 ![orcite_core layout](doc/orcite_core_layout.png)
 
-orcite_core is drawn (61.9 x 108.9 um): each bank is one compact column of two-finger unit rows
+orcite_core is drawn (59.5 x 86.0 um): each bank is one compact column of two-finger unit rows
 with shared drains, bits 4 to 7 in halves above and below 15 centre rows that hold bits 0 to 3, and
 bank B is the mirror image of bank A about the pair. The cascodes sit beside the centre rows, below
-the pair block, which holds the pair, precharge and footer in two mirrored halves. The core passes
-the kit's KLayout DRC and LVS against spice/orcite_core.spice (signoff run signoff/orcite_core.toml),
-and LU.b and the wide-metal spacing in the project's own script (largest distance to a substrate tie
-17.56 um). The other blocks are still schematics.
+the pair block, which holds the pair, precharge and footer in two mirrored halves. Each bank's trim
+inverters and cascode gate drivers sit in eight slots below the cascodes, and each gate line rises
+on a lane of its own to its cascode; the trim inputs come up on Metal4 from the bottom edge. The core
+passes the kit's KLayout DRC and LVS against spice/orcite_core.spice (signoff run
+signoff/orcite_core.toml), and LU.b and the wide-metal spacing in the project's own script (largest
+distance to a substrate tie 17.56 um). The other blocks are still schematics.
 
 ## Results
 
 Every figure below comes from the extracted core (Magic, capacitance only, with its parallel units
 merged) inside the schematic netlists of the other blocks, with the calibration logic in ngspice
 through d_cosim. Noise in transient is injected from a `.noise` analysis at the balanced point, so
-every noise and ones-fraction figure is an estimate. The run is `signoff run signoff/orcite.toml` on
-a clone of the tree with the compact banks and the balanced point's precharged start, the same
-commands that `.ci/run` runs: the benches `top` and `trim` at the nominal corner and 20 mismatch
-samples at tt, ss_cold and ff_hot (126 runs). In that run the trim bench's searches still started
-from vbias and vcasc alone and fell back to a transient operating point at ss_cold sample 1, so that
-sample's trim figures come from `signoff sim signoff/orcite.toml trim --corner ss_cold --samples 2`
-with the present searches, which start from every bias node. A clean-clone `.ci/run` of the present
-tree (59 minutes, SIGNOFF OPEN, exit 0) gave the same row figures, with the memory row's worst at
-3.74 and every sample's trim figures. Worst is over all 63 runs of a bench.
+every noise and ones-fraction figure is an estimate. The run is the clean-clone `.ci/run` of the
+present tree (45 minutes on 8 cores, SIGNOFF OPEN for both configurations, exit 0): the benches `top`
+and `trim` at the nominal corner and 20 mismatch samples at tt, ss_cold and ff_hot (126 runs), and
+the bench `sequences` at tt. Worst is over all 63 runs of a bench.
 
-The drawn core does not yet meet the specification. Its wiring adds 13.2 fF to each core node,
+The drawn core does not yet meet the specification. Its wiring adds 12.9 fF to each core node,
 3 to 4 times the pair's gate capacitance that the plan allows, its source nodes still recover too
-slowly at ss_cold, the bias settles microseconds after the release, and the two core nodes carry
-unequal coupling from pre_n. doc/design_notes.md (Core node capacitance far above its budget,
-Source nodes too slow to recover at ss_cold, A layout offset of tens of codes) gives the causes and
-the attempts, and the figures of the earlier runs are kept there for comparison.
+slowly at ss_cold, vcasc sags while the calibration changes the code and vbias settles late in some
+samples, the two core nodes carry unequal coupling from pre_n, and the balanced point's time
+constant at ss_cold is 0.59 to 0.71 ns against the 0.4 ns that the resolve row needs once
+calibration works there. doc/design_notes.md (Core node capacitance far above its budget, Source
+nodes too slow to recover at ss_cold, vcasc under the calibration's code changes, A layout offset of
+tens of codes, Resolve time at ss_cold) gives the causes and the attempts, and the figures of the
+earlier runs are kept there for comparison.
 
 | Row | Limit | Worst | Status | Source |
 |---|---|---|---|---|
-| main_typ: ones fraction at tt | 0.3 to 0.7 | 0.40 | met | extracted core, top at tt |
-| main_corners: ones fraction at every corner | 0.3 to 0.7 | 0.10 (ss_cold); tt 0.40, ff_hot 0.42 | missed | extracted core, top at each corner |
-| resolve: worst release to 10% of the rails, ss_cold | at most 8 ns | 7.95 ns (sample 14) | met | extracted core, top at ss_cold, 20 samples |
-| cal_cycles: last change of the code | at most 150 | 141 (ss_cold sample 9) | met | extracted core, top, 60 runs |
-| residual: flip current at the held code, in sigma_n | at most 0.4 | 25.5 (ss_cold sample 9); tt 4.9, ff_hot 2.1 | missed | extracted core, top, 60 runs |
-| power at tt, analog blocks only | at most 60 uW | 13.4 uW | met | extracted core, top at tt |
-| trim_lsb: larger of nominal and decision LSB over sigma_n | at most 0.2 | 0.366 (ss_cold sample 19) | missed | extracted core, trim, 60 runs |
-| trim_range: sigma of the flip code over 255 | at most 0.2 | 0.30 (ss_cold); tt 0.13, ff_hot 0.11 | missed | extracted core, trim, 20 samples per corner |
-| memory (own row): flip shift after a 1 and a 0 | at most 0.2 sigma_n | 3.7 (ss_cold sample 12); tt 0.04, ff_hot 0.11 | missed | extracted core, trim, 60 runs |
+| main_typ: ones fraction at tt | 0.3 to 0.7 | 0.47 | met | extracted core, top at tt |
+| main_corners: ones fraction at every corner | 0.3 to 0.7 | 0.11 (ss_cold); tt 0.47, ff_hot 0.44 | missed | extracted core, top at each corner |
+| resolve: worst release to 10% of the rails, ss_cold | at most 8 ns | 9.51 ns (sample 6) | missed | extracted core, top at ss_cold, 20 samples |
+| cal_cycles: last change of the code | at most 150 | 121 (ss_cold sample 12) | met | extracted core, top, 60 runs |
+| residual: flip current at the held code, in sigma_n | at most 0.4 | 21.6 (ss_cold sample 20); tt 4.4, ff_hot 2.0 | missed | extracted core, top, 60 runs |
+| power at tt, analog blocks only | at most 60 uW | 13.3 uW | met | extracted core, top at tt |
+| trim_lsb: larger of nominal and decision LSB over sigma_n | at most 0.2 | 0.390 (ss_cold sample 20) | missed | extracted core, trim, 60 runs |
+| trim_range: sigma of the flip code over 255 | at most 0.2 | 0.35 (ss_cold); tt 0.15, ff_hot 0.12 | missed | extracted core, trim, 20 samples per corner |
+| memory (own row): flip shift after a 1 and a 0 | at most 0.2 sigma_n | 0.168 (ss_cold sample 6); tt 0.052, ff_hot 0.106 | met | extracted core, trim, 60 runs |
 | trim_monotonic (own row): smallest equilibrium step | at least 0 | 0.877 LSB (tt) | met | extracted core, trim, nominal corners |
-| core_lsb (drawn core's row) | at most 0.2 | 0.327 (ss_cold) | missed | extracted core, core bench, nominal corners |
+| window_balance (own row): flip located by the averaging window's decisions less the held codes' flip, eight noise sequences | -0.15 to 0.15 sigma_n | -0.015 | met | extracted core, sequences at tt |
+| code_change (own row): flip shift when the code changed in the decision's own precharge | -0.1 to 0.1 sigma_n | 0.31 (ss_cold sample 4); tt 0.078, ff_hot 0.081 | missed | extracted core, top, 60 runs |
+| core_lsb (drawn core's row) | at most 0.2 | 0.324 (ss_cold) | missed | extracted core, core bench, nominal corners |
 | entropy, model_flip, entropy_drift | | | not built | model |
 | logic_bench, logic_reset, flow rows | | | not built | logic |
 
-The planted layout fault (a missing Via2 between bank A's bit 5 cascode and its trunk) is caught by
-LVS; the schematic fault bit6_fingers is not caught, because the benches simulate the extracted core
-(signoff/pending).
+At tt the eight noise sequences hold codes 50 and 51 about a noiseless flip of 50.68 between the held
+codes, and their ones fractions lie between 0.36 and 0.56; the window's averages lie within 0.2
+sigma_n of the flip. The planted layout fault (a missing Via2 between bank A's bit 5 cascode and its
+trunk) is caught by LVS; the schematic fault bit6_fingers is not caught, because the benches simulate
+the extracted core (signoff/pending).
 
 Other figures of the same run (ranges over the nominal run and the 20 samples):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| LSB / sigma_n | 0.268 to 0.289 | 0.302 to 0.366 | 0.259 to 0.276 |
-| sigma_n, nominal (mV, estimate) | 0.599 | 0.505 | 0.703 |
-| out_a extracted (fF) against the pair's gate capacitance (fF) | 13.2 against 4.2 to 4.3 | 13.2 against 3.3 to 3.6 | 13.2 against 4.5 to 4.6 |
-| recovery_memory_over_noise | 5e-5 to 9e-5 | 0.135 to 0.267 | 4e-6 to 1.5e-5 |
-| tau_bit0_ns | 0.90 to 1.09 | 2.4 to 3.3 | 0.74 to 0.84 |
-| Nominal flip code (no mismatch) | +50 | +89 | +47 |
-| carry_step_lsb | -0.44 to 1.40 | -1.0 to 3.5 | 0.12 to 2.3 |
-| CPU time of one top run (s), 8 runs side by side | 161 to 242 | 124 to 271 | 163 to 195 |
-| CPU time of one trim run (s), 8 runs side by side | 134 to 242 | 177 to 301 | 103 to 192 |
+| LSB / sigma_n | 0.270 to 0.291 | 0.301 to 0.390 | 0.262 to 0.272 |
+| sigma_n, nominal (mV, estimate) | 0.604 | 0.509 | 0.708 |
+| out_a extracted (fF) against the pair's gate capacitance (fF) | 12.9 against 4.2 to 4.3 | 12.9 against 3.3 to 3.6 | 12.9 against 4.5 to 4.6 |
+| recovery_memory_over_noise | 6e-5 to 9e-5 | 0.196 to 0.286 | 4e-6 to 1.2e-5 |
+| tau_bit0_ns | 0.92 to 1.08 | 2.5 to 3.3 | 0.76 to 0.84 |
+| Nominal flip code (no mismatch) | +51 | +88 | +47 |
+| code_change_sigma, nominal | 0.021 | 0.174 | 0.016 |
+| carry_step_lsb | -1.97 to 1.41 | -3.78 to 2.61 | -1.27 to 1.90 |
+| CPU time of one top run (s), 8 runs side by side | 148 to 205 | 134 to 236 | 143 to 176 |
+| CPU time of one trim run (s), 8 runs side by side | 115 to 191 | 131 to 213 | 110 to 179 |
 
 ## Sign-off
 
@@ -104,6 +109,15 @@ The project needs the `signoff` command, which judges the benches, corners and l
 `signoff/orcite.toml` against the specification. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, each row with its reason.
+
+The bench `sequences` (`benches/sequences.py`) runs the top bench's calibration at tt with eight
+noise sequences side by side, the first the top bench's own, and prints each sequence's calibrated
+code, ones fraction and window average against the noiseless flip between the two adjacent held codes
+about it. Because one window's average scatters by about a quarter of sigma_n, its row
+`window_balance` judges the flip that the windows' decisions locate, a probit fit pooled over the
+sequences, whose sampling error is about 0.05 sigma_n. The top bench prints, beside the residual,
+the shift of the flip at the calibrated code when the code changed in the decision's own precharge,
+from one code below after a 1 and from one code above after a 0 (row `code_change`).
 
 `signoff/orcite_core.toml` is the configuration of the drawn core, of kind analog. It runs the
 kit's DRC, LVS and capacitance extraction on build/gds/orcite_core.gds, and its one row, `core_lsb`,
@@ -133,7 +147,7 @@ make
 make test
 ```
 
-Run the whole sign-off, which takes 50 to 60 minutes on 8 cores:
+Run the whole sign-off, which takes about 45 minutes on 8 cores:
 
 ```
 make signoff

@@ -2,7 +2,7 @@
 
 Orcite delivers one raw random bit per cycle of a 50 MHz clock from a precharged cross-coupled
 sg13_lv pair on IHP SG13G2. It runs from 1.0 to 1.32 V and from -40 to 105 C. After reset it
-calibrates itself in about 110 to 140 cycles and then holds its trim code. The bits are raw: you must
+calibrates itself in about 110 to 120 cycles and then holds its trim code. The bits are raw: you must
 post-process them (for example with a von Neumann corrector) before you use them as nonces.
 
 ## Ports
@@ -39,18 +39,20 @@ zero, and held. The first bit after `ovr_en` falls is discarded.
 
 Hold `rst_n` low for at least 400 ns after VDD has reached its final value. The trim bias is
 precharged through a replica of its reference during reset. The top testbench ramps VDD in 100 ns
-and releases reset at 500 ns, so it uses exactly this minimum. With the drawn core, vcasc reaches 1%
-of its final value only 0.7 to 2.8 us after power-up, and vbias up to 2.6 us with mismatch, so
-calibration starts on a bias that is still moving.
+and releases reset at 500 ns, so it uses exactly this minimum. vcasc does not hold its level while
+the calibration changes the code: every bit that turns on charges its cascode gate from vcasc,
+whose pull-up is weak, so vcasc sits 14 to 19 mV low through the calibration at tt and up to 90 mV
+low at ss_cold, and returns only once the code is held. The calibration at ss_cold therefore sees
+another bank than the held code.
 
 ## Layout
 
-orcite_core is drawn in 61.9 x 108.9 um with its ports labelled on metal: VDD, pre_n,
-foot, out_a and out_b at the pair, vbias and vcasc at the upper end, VSS on the left substrate
-tie, trim_a0 to trim_a3 and trim_a6 at the upper left end and
-trim_a4, trim_a5 and trim_a7 at the lower left end, and the bank B bits at the mirrored places on
-the right. It passes the kit's DRC and LVS. The other blocks are schematics with estimated wire
-loads between them.
+orcite_core is drawn in 59.5 x 86.0 um with its ports labelled on metal: VDD, pre_n, foot, out_a and
+out_b at the pair, vbias at the upper end of the left column, vcasc on the drivers' rail between the
+columns, VSS on the left substrate tie, and trim_a0 to trim_a7 on Metal4 at the bottom edge, left of
+the axis, with the bank B bits at the mirrored places on the right. Each bank's trim inverters and
+cascode gate drivers sit below its cascodes, each gate line on a lane of its own. It passes the kit's
+DRC and LVS. The other blocks are schematics with estimated wire loads between them.
 
 ![orcite_core layout](orcite_core_layout.png)
 
@@ -61,23 +63,27 @@ schematics, noise injected from `.noise` at the balanced point, so noise and one
 are estimates. Ranges cover the nominal run and the 20 mismatch samples at each corner.
 
 The drawn core does not meet the specification yet. Its wiring lowers sigma_n by about a third, so
-the trim step is too coarse against the noise, its source nodes still recover too slowly at ss_cold,
-so each decision there depends on the last, and its bias settles after the release. Calibration
-therefore ends far from the balance in many samples. Do not use this revision for random bits.
+the trim step is too coarse against the noise, vcasc sags while the calibration changes the code,
+so calibration at ss_cold ends far from the balance in most samples, and where it does come close
+there, the slowest bits take longer than 8 ns. At tt the calibration holds the balance in the
+nominal run and over eight noise sequences, but not in every mismatch sample. Do not use this
+revision for random bits.
 
 | Characteristic | tt (1.2 V, 27 C) | ss_cold (1.0 V, -40 C) | ff_hot (1.32 V, 105 C) |
 |---|---|---|---|
-| Calibration, cycles from reset release | 107 to 115 | 12 to 141 | 107 to 116 |
-| Calibrated code, nominal run | 50 | 98 | 47 |
-| Ones fraction after calibration, 100 bits | 0 to 0.99 | 0 to 1 | 0.06 to 0.77 |
-| Worst resolve time over 100 bits, release to 10% of the rails (ns) | 1.48 to 2.78 | 1.68 to 7.95 | 1.47 to 2.27 |
-| Supply power of the analog blocks after calibration (uW) | 11.9 to 16.3 | 5.2 to 7.5 | 20.6 to 26.5 |
-| Core noise sigma_n (mV, estimate, nominal) | 0.60 | 0.50 | 0.70 |
-| Imbalance left at the held code (sigma_n) | 0.02 to 4.9 | 0.38 to 25.5 | 0.008 to 2.1 |
-| Trim LSB / sigma_n | 0.27 to 0.29 | 0.30 to 0.37 | 0.26 to 0.28 |
-| Flip shift after a 1 and after a 0, trim bench (sigma_n) | 0.011 to 0.040 | 0.044 to 3.7 | 0.041 to 0.11 |
-| Wiring capacitance on out_a, extracted (fF) | 13.2 | 13.2 | 13.2 |
+| Calibration, cycles from reset release | 108 to 117 | 3 to 121 | 108 to 116 |
+| Calibrated code, nominal run | 51 | 95 | 47 |
+| Ones fraction after calibration, 100 bits | 0 to 0.73 | 0 to 1 | 0.06 to 0.66 |
+| Worst resolve time over 100 bits, release to 10% of the rails (ns) | 1.42 to 2.71 | 2.92 to 9.51 | 1.52 to 1.98 |
+| Supply power of the analog blocks after calibration (uW) | 11.8 to 15.6 | 5.3 to 7.1 | 20.0 to 25.4 |
+| Core noise sigma_n (mV, estimate, nominal) | 0.60 | 0.51 | 0.71 |
+| Imbalance left at the held code (sigma_n) | 0.03 to 4.4 | 0.12 to 21.6 | 0.008 to 2.0 |
+| Trim LSB / sigma_n | 0.27 to 0.29 | 0.30 to 0.39 | 0.26 to 0.27 |
+| Flip shift after a 1 and after a 0, trim bench (sigma_n) | 0.018 to 0.052 | 0.027 to 0.168 | 0.025 to 0.106 |
+| Flip shift when the code changed in the decision's precharge (sigma_n) | -0.007 to 0.078 | -0.13 to 0.31 | -0.022 to 0.081 |
+| Wiring capacitance on out_a, extracted (fF) | 12.9 | 12.9 | 12.9 |
 
-At ss_cold sample 16 the code reached the rail and cal_fail was set (the 12 cycles above). Every row
-that the specification names and this revision misses stands in `signoff/pending` with its worst
-figure. The power figure does not include the calibration logic.
+At ss_cold sample 16 the code reached the rail and cal_fail was set (the 3 cycles above). At tt eight
+noise sequences of the nominal run hold codes 50 and 51 about a noiseless flip of 50.68, with ones
+fractions of 0.36 to 0.56. Every row that the specification names and this revision misses stands in
+`signoff/pending` with its worst figure. The power figure does not include the calibration logic.

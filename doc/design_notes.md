@@ -686,6 +686,85 @@ and the sample gives its flip codes (`signoff sim signoff/orcite.toml trim --cor
 --samples 2`, compact core). The nominal flip codes moved in their fourth digit (88.79 to 88.81 at
 ss_cold), which is the operating point's tolerance.
 
+### A changed code that pulled the node harder than the same code held
+At tt the calibration of the compact core held codes 49 and 50 in eight noise sequences, where the
+noiseless flip between the held codes lay at 50.39, and the window's own decisions located the flip
+at 49.36, 0.28 sigma_n low (`signoff sim signoff/orcite.toml sequences --corner tt --samples 0`).
+Scratch searches of the flip current with the code changed early in the decision's own precharge
+(the trim search's deck with step sources on the trim inputs, nominal tt) moved it against the same
+code held by -2.9 units at code 50 reached from 49, -2.1 units at 49 from 50 and -14 units at 52
+from 51 after a 0, while a single bit turned on or off moved it by 0.3 units or less. A change that
+turns one bit off and another on pulled bank A harder at the release.
+
+Cause: the cascode drivers sat with the trim inverters above and below the columns, and each gate
+line ran about 50 um down the column beside its neighbours. The extraction gave 4.4 to 4.5 fF
+between neighbouring lines and about 11 fF on each. A gate turned on beside one turned off was
+kicked to -0.2 V, and its minimum PMOS driver, with only vcasc of gate drive, had brought it to
+0.456 V of vcasc's 0.514 V at the release 9.9 ns later (bit 2 at 52 from 51). Its cascode was still
+charging its source node from the core node during the decision. The schematic, without the lines,
+showed no such shift at tt.
+
+Fix: each bank's inverters and drivers sit in eight slots below the cascode band, and each gate line
+rises on a lane of its own to its cascode. The band now holds the short cascodes first (bits 5 and
+4 below bits 3 to 0, bits 6 and 7 above them), so every lane rises beside the cascodes of the rows
+below its own, and the trim inputs come up on Metal4 from the core's bottom edge. The lines are still
+4.3 to 12 fF, more than their cascodes' gates, so the driver was chosen at ss_cold, where vcasc
+leaves a PMOS little drive. Two drivers were drawn and extracted:
+
+| Attempt | Driver | tt: code change (top, nominal) | tt: window against the held flip (sequences) | ss_cold: newly enabled gate at the release |
+|---|---|---|---|---|
+| 1 | transmission gate from vcasc, 0.3 um each side, 0.3 um pull-down | 0.12 units or less (scratch search) | +0.083 sigma_n; codes 49 to 52, ones 0.27 to 0.69 | 10 to 30 mV below vcasc |
+| 2 (kept) | PMOS from vcasc, 2.4 um (4.8 um for bits 6 and 7), 0.3 um pull-down | 0.021 sigma_n | -0.015 sigma_n; codes 50 and 51, ones 0.36 to 0.56 | settled within 5 ns |
+
+A scratch deck of one driver slot with 7 fF of line and its cascode at ss_cold (nominal, no
+junction areas) brought the gate within 10 mV of vcasc in 3.3 ns with the 2.4 um PMOS and in 2.3 ns
+with a 1.2 um transmission gate, and left the 0.3 um transmission gate 20 mV low after 9.9 ns. The
+PMOS alone needs no second input, and on one input with the pull-down it never conducts together
+with it, while the transmission gate's NMOS, on the trim input, conducts with the pull-down for an
+inverter delay at every turn-on. In attempt 1 the top bench's own noise sequence held
+code 52 about a flip of 50.46, 0.27 ones, so main_typ missed there; in attempt 2 it holds 51 with
+0.47 ones.
+
+### vcasc under the calibration's code changes
+Every bit that turns on charges its gate line from vcasc, and the follower that holds vcasc sinks far
+more than its pull-up, the triode branch's own current (0.73 uA at tt, 0.17 uA at ss_cold), sources.
+In the nominal top runs of attempt 2 vcasc sat 14 to 19 mV below its held level through the
+calibration at tt and up to 90 mV below at ss_cold, where the window's codes drifted from 89 to 98
+as the bank weakened with it, and it came back only after the code was held. The
+core of the second revision sagged 23 mV at ss_cold about code 98. At tt this leaves the window's
+decisions where the held code's are (-0.015 sigma_n above); at ss_cold it sets the code change row's
+misses and part of the residual, and it is what the top bench's vcasc_settle_ns shows, which counts
+from the first calibrated bit. Three changes to the follower were tried in scratch top runs at tt and
+ss_cold (nominal) and none was kept:
+
+1. Pull-up and follower ten times wider at the same density: vcasc stayed within 5 mV of its level
+   at tt, but at ss_cold it rose to 0.75 V after the release. The follower's gate, held only by the
+   level shift's 0.02 uA there, was most likely carried up with vcasc through the follower's own
+   gate capacitance at power-up (not probed).
+2. The level shift nine times stronger as well (scratch operating points of `orcite_bias` alone):
+   vcasc moved by +8, +9.5 and -14 mV at tt, ss_cold and ff_hot, because the replica current into
+   the divider is then the difference of two large mirrored currents.
+3. Change 1 without the vcasc precharge, which the stronger pull-up seemed to make unnecessary:
+   vcasc rose to 0.89 V at ss_cold.
+
+A follower whose gate is driven stiffly, or a regulated vcasc, is needed. It belongs to the bias's
+redesign, which is not built yet, and the rows it touches stand in `signoff/pending`.
+
+### Resolve time at ss_cold
+The resolve row stood at 7.95 ns (ss_cold sample 14) on the compact core only because 16 of the 20
+ss_cold samples calibrated 2.3 to 25 sigma_n from balance and resolved fast (`signoff sim
+signoff/orcite.toml top --corner ss_cold --samples 20`, compact core). The four samples that came
+within 1 sigma_n of balance had their slowest bits at 5.4 to 7.95 ns. With the drivers below the
+band five samples come within 1 sigma_n, and their slowest bits take 5.8 to 9.5 ns (sample 6: code
+held 0.12 sigma_n from balance, balanced-point time constant 0.69 ns, two of its 100 bits above 8
+ns). The slow bits dwell for several nanoseconds at the offset saddle of the calibrated pair, about
+19 mV of difference at code 100, before they escape. The balanced point's time constant at ss_cold
+is 0.59 to 0.71 ns over the samples against the plan's 0.4 ns, so a working calibration misses the
+row. A scratch balanced point of the extracted core with the pair's PMOS 1.6 times wider gave 0.48 ns
+at ss_cold and 0.15 ns at tt, with LSB/sigma_n falling from 0.32 to 0.21 (ss_cold) and from 0.27 to
+0.21 (tt), but it would also widen every flip code and trim_range by about the same factor, so the pair
+is left to the third revision's sizing.
+
 ## Trim bias figures
 
 The figures below come from the schematic of `orcite_bias` after the static bank of the second
@@ -816,7 +895,7 @@ memory and the current check, and only its first deck carries `orcite_bias`.
 
 ## Drawn core
 
-layout/orcite_core.py draws orcite_core from the kit's PCells in 61.9 x 108.9 um. Each bank is one
+layout/orcite_core.py draws orcite_core from the kit's PCells in 59.5 x 86.0 um. Each bank is one
 column, 17.06 um wide, of 137 rows at 0.61 um, every row the kit's NMOS PCell with two 0.4 x 8 um
 fingers about one shared drain, on gate sheets contacted to vbias at the ends. From the bottom the
 column holds a dummy row, bits 7, 6, 5 and 4 (32, 16, 8 and 4 rows), 15 centre rows, the same four
@@ -825,20 +904,27 @@ the inner finger of the centre rows (8, 4, 2 and 1 rows), and each outer finger 
 with its middle contact at VSS (38 dummy fingers in each column). Each block's drains join on one
 Metal1 strap, and one Metal2 jog leads to the bit's trunk beside the column. The cascodes sit in a
 band beside the centre rows and below the pair block, each starting 0.7 um from the column, with
-the core node's Metal3 riser over their first drains. Bank B, its drivers, supplies and ties are
-the mirror image of bank A about the pair's axis; the pair block is the one drawn before (A over B
-and B over A with crossed bridges). The bit inverters and cascode drivers lie above and below the
-columns, and the VDD and vcasc risers run on Metal5 outside the columns' substrate ties. The
+the core node's Metal3 riser over their first drains; the band holds bits 5 and 4 below bits 3 to 0
+and bits 6 and 7 above them. Each bank's trim inverters and cascode drivers sit in eight slots below
+the band, between the column and the axis, on their own VSS, VDD and vcasc rails and substrate ties,
+and each gate line rises on Metal3 on a lane of its own beside the cascodes of the rows below its
+own (A changed code that pulled the node harder than the same code held). The trim inputs come up
+on Metal4 from the bottom edge, and VDD reaches the drivers' rail on Metal5 from a riser outside the
+left column's substrate tie. Bank B, its drivers, supplies and ties are the mirror image of bank A
+about the pair's axis; the pair block is the one drawn before (A over B and B over A with crossed
+bridges). The
 farthest point of any N+ area lies 17.56 um from a tie (LU.b, layout/rules.py), and no wide-metal
 spacing is violated.
 
-The core passes the kit's KLayout DRC and LVS (104 devices and 24 ports, signoff run
-signoff/orcite_core.toml), and the planted missing Via2 between bank A's bit 5 cascode and its trunk
-is caught by LVS. Magic's extraction (capacitance only) gives 13.17 fF on out_a and 12.90 fF on
-out_b, 3.42 fF of it between them, against a pair gate capacitance of 3.4 fF at ss_cold and 4.2 fF
-at tt (trim bench, pair_gate_ff). Bank A's source nodes carry 0.27, 0.37, 0.44, 0.69, 3.41, 5.00,
-7.34 and 12.90 fF (bits 0 to 7), against 3.4 to 25 fF in the first drawn core, which spread both
-banks over four quadrants (Source nodes too slow to recover at ss_cold).
+The core passes the kit's KLayout DRC and LVS (netgen: 128 devices and 73 nets, 24 ports; signoff
+run signoff/orcite_core.toml in the clean-clone `.ci/run`), and the planted missing Via2 between bank
+A's bit 5 cascode and its trunk is caught by LVS. Magic's extraction (capacitance only) gives 12.92
+fF on out_a and 12.65 fF on out_b, 3.42 fF of it between them, against a pair gate capacitance of
+3.4 fF at ss_cold and 4.2 fF at tt (trim bench, pair_gate_ff). Bank A's source nodes carry 0.26,
+0.36, 0.43, 0.66, 3.14, 4.55, 7.20 and 13.20 fF (bits 0 to 7), against 3.4 to 25 fF in the first
+drawn core, which spread both banks over four quadrants (Source nodes too slow to recover at
+ss_cold), and its gate lines 4.3 to 6.6 fF (bits 0 to 5), 9.5 fF (bit 6) and 12.0 fF (bit 7), with
+at most 2.5 fF between two of them, against about 11 fF and 4.4 fF when they ran along the columns.
 
 What moved between the schematic (clean-clone CI run of the replica-precharged bias) and the
 first drawn core (signoff run signoff/orcite.toml on a clone of the tree with the mirrored pair
@@ -887,6 +973,35 @@ to the balance, since a decision near the balance resolves later: the balanced p
 at ss_cold is 0.63 ns against the plan's 0.4 ns, and the worst of 20 samples took 7.95 ns against 8.
 The third revision's wider pair, larger unit current, stiffer bias and mirror-exact clock lines
 answer these, and none of them is built yet.
+
+Moving the cascode drivers below the band with their own gate lanes (clean-clone `.ci/run` of the
+present tree) moved these figures against the compact core:
+
+| Figure | tt compact | tt drivers below | ss_cold compact | ss_cold drivers below | ff_hot compact | ff_hot drivers below |
+|---|---|---|---|---|---|---|
+| memory_over_noise, worst | 0.040 | 0.052 | 3.7 | 0.168 | 0.11 | 0.106 |
+| residual_sigma, worst | 4.9 | 4.4 | 25.5 | 21.6 | 2.1 | 2.0 |
+| ones fraction | 0 to 0.99 | 0 to 0.73 | 0 to 1 | 0 to 1 | 0.06 to 0.77 | 0.06 to 0.66 |
+| cal_cycles, worst | 115 | 117 | 141 | 121 | 116 | 116 |
+| resolve_ns, worst | 2.78 | 2.71 | 7.95 | 9.51 | 2.27 | 1.98 |
+| power_uw | 11.9 to 16.3 | 11.8 to 15.6 | 5.2 to 7.5 | 5.3 to 7.1 | 20.6 to 26.5 | 20.0 to 25.4 |
+| LSB / sigma_n | 0.268 to 0.289 | 0.270 to 0.291 | 0.302 to 0.366 | 0.301 to 0.390 | 0.259 to 0.276 | 0.262 to 0.272 |
+| trim_range (sigma over 20 samples) | 0.13 | 0.15 | 0.30 | 0.35 | 0.11 | 0.12 |
+| nominal flip code | +50 | +51 | +89 | +88 | +47 | +47 |
+
+The memory row is met at every corner now: at ss_cold the old lines' gates, dipped by every falling
+core node, recovered through a minimum PMOS over tens of nanoseconds, and a stiff driver removes
+that. The ss_cold residual and the code_change row stay open, set by vcasc under the calibration's
+switching (vcasc under the calibration's code changes), and resolve is missed at ss_cold once
+calibration comes close to the balance there (Resolve time at ss_cold). The residual at tt sample 16
+(4.4 sigma_n) and ff_hot sample 8 (2.0) comes from vbias still settling through their calibration,
+as before. Some figures of this run moved with the start of the searches' operating points alone
+(clean-clone runs of b938430, with the search groups started from the bias levels, and of the
+present tree, with both core nodes set to the supply as well): the memory of ss_cold sample 2 read
+0.221 and then 0.097, that of ff_hot sample 11 moved by 0.050, and the code change of ss_cold sample
+4 by 0.042 sigma_n. The residual moved by less than 0.004 sigma_n, and the ones fractions, codes,
+cycles and resolve times did not move. Why the start of the operating point moves these
+noiseless figures was not found.
 
 ## Benchmark figures
 
@@ -948,6 +1063,15 @@ runs took 3498 s. Every row gave the figure of the whole run above except the me
 worst (ss_cold sample 12) read 3.74 instead of 3.71, and ss_cold sample 1 gave its trim figures. One
 top run took 151 to 325 CPU-seconds and one trim run 141 to 404 in that run, more than in the whole
 run on the same machine; what slowed it was not found.
+
+`.ci/run` on a clean clone of the tree with the cascode drivers below the band (empty HOME, system
+PATH) took 2686 s (44 min 46 s wall, 349 CPU-minutes); its spec runs for signoff/orcite.toml took
+2623 s and signoff/orcite_core.toml 38 s. One top run took 134 to 236 CPU-seconds and one trim run
+110 to 213, 8 runs side by side, still above the budgets of 150 and 120 s. The top run's code change
+search is one more noiseless deck, 6 seconds of the nominal tt run's 153 in this run. The
+sequences bench takes 1056 CPU-seconds and, with its eight calibrations side by side, 4 minutes of
+wall time at the end of the run; run one after another they took 17 minutes in the clean-clone run
+of b938430, which took 3646 s in all.
 
 ### Top run time
 
