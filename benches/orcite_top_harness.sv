@@ -1,6 +1,10 @@
 `timescale 1ps / 1ps
 
 // Orcite top bench harness
+//
+// Without plusargs the harness lets orcite_cal calibrate, then logs BitsLength bits at the held code.
+// With +hold_code=N it holds code N (-255 to 255) through ovr_en and ovr_code from reset, and logs
+// BitsLength bits after HoldLead cycles.
 
 module orcite_top_harness (
     input  logic       clk,
@@ -13,6 +17,7 @@ module orcite_top_harness (
 
   localparam int CalLimit = 170;
   localparam int BitsLength = 100;
+  localparam int HoldLead = 5;
 
   typedef enum logic [1:0] {
     PhaseCal,
@@ -28,13 +33,16 @@ module orcite_top_harness (
   integer     count;
   integer     log_file;
   phase_t     logged_phase = PhaseCal;
+  integer     hold_code = 0;
+  logic       hold = 1'b0;
+  logic [8:0] ovr_code = 9'd0;
 
   orcite_cal cal (
       .clk     (clk),
       .rst_n   (rst_n),
       .bit_in  (bit_in),
-      .ovr_en  (1'b0),
-      .ovr_code(9'd0),
+      .ovr_en  (hold),
+      .ovr_code(ovr_code),
       .rnd     (rnd),
       .cal_done(cal_done),
       .cal_fail(cal_fail),
@@ -45,7 +53,7 @@ module orcite_top_harness (
 
   function automatic string phase_name(input phase_t value);
     case (value)
-      PhaseCal:  return "CAL";
+      PhaseCal:  return hold ? "LEAD" : "CAL";
       PhaseBits: return "BITS";
       default:   return "DONE";
     endcase
@@ -59,7 +67,7 @@ module orcite_top_harness (
     end else begin
       case (phase)
         PhaseCal: begin
-          if (cal_done || cycle >= CalLimit) begin
+          if (hold ? cycle >= HoldLead : (cal_done || cycle >= CalLimit)) begin
             phase <= PhaseBits;
             count <= 0;
           end
@@ -73,8 +81,14 @@ module orcite_top_harness (
     end
   end
 
-  // Open the log
+  // Read the held code, in sign and magnitude as ovr_code takes it, and open the log
   initial begin
+    if ($value$plusargs("hold_code=%d", hold_code)) begin
+      if (hold_code < -255 || hold_code > 255) $fatal(1, "orcite_top_harness: hold_code %0d outside -255 to 255", hold_code);
+      hold = 1'b1;
+      ovr_code = (hold_code < 0) ? {1'b1, 8'(-hold_code)} : {1'b0, 8'(hold_code)};
+      $display("orcite_top_harness: holding code %0d", hold_code);
+    end
     finished = 1'b0;
     log_file = $fopen("harness.log", "w");
     if (log_file == 0) $display("orcite_top_harness: cannot open harness.log");

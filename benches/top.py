@@ -27,6 +27,8 @@ BIT_COUNT = 100
 WINDOW_LENGTH = 96
 MAX_CYCLES = CAL_LIMIT + BIT_COUNT + 2
 SLOW_NS = 4.0
+# The specification's resolve limit at ss_cold, to count the bits beyond it
+RESOLVE_LIMIT_NS = 8.0
 SETTLE_FRACTION = 0.01
 
 # Noise samples at most 50 ps apart and at least two per time constant of the balanced point
@@ -186,7 +188,8 @@ def noise_sources(run, psd, step, windows, seed=None):
     ])
 
 
-def deck(run, stimulus):
+def deck(run, stimulus, hold_code=None):
+    """Top transient deck; hold_code makes the harness hold that code through ovr_code instead of calibrating."""
     harness = ROOT / "build" / "rtl" / "orcite_top_harness.vvp"
     if not harness.is_file():
         raise RuntimeError(f"{harness} is missing: run make first")
@@ -210,7 +213,8 @@ def deck(run, stimulus):
         "CBIT bit 0 2f",
 
         # Logic through d_cosim
-        '.model harness d_cosim simulation="ivlng" sim_args=["harness.vvp"]',
+        '.model harness d_cosim simulation="ivlng" sim_args=["harness.vvp"'
+        + ('' if hold_code is None else f' "+hold_code={int(hold_code)}"') + ']',
         f".model to_digital adc_bridge in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay=10p fall_delay=10p",
         f".model to_analog dac_bridge out_low=0 out_high={vdd:.6g} out_undef={vdd / 2:.6g} t_rise=50p t_fall=50p",
         "ADIGITAL [clk rst_n bit] [clk_d rst_d bit_d] to_digital",
@@ -449,24 +453,25 @@ def noise_setup(run, balance):
     return step, gain, orcite_bench.noise_window(balance)
 
 
-def calibrate(run, balance, noise_size, seed=None):
-    """Calibration and the calibrated bits of one top transient with noise from seed; returns its figures.
+def noisy_transient(run, balance, noise_size, seed=None, hold_code=None, name="top"):
+    """One top transient with noise from seed: (data, log rows, cycles, resolve times in ns, analog bits, decision step).
 
-    noise_size is (step, gain, window length) from noise_setup. The result holds the figures that the top
-    bench prints, the log rows of the calibrating and calibrated cycles (rows) and the calibrated bits.
+    noise_size is (step, gain, window length) from noise_setup; cycles pairs each release after the reset
+    release with its log row. hold_code holds that code through ovr_code instead of calibrating. Raises
+    where a long time step passed over an open decision.
     """
     step, gain, length = noise_size
     windows = noise_windows(length)
     noise = noise_sources(run, balance["current_psd"] / gain, step, windows, seed)
     grid_windows = [(start, start + GRID_LEAD + GRID_LENGTH_TAUS * balance["tau"]) for start, _ in windows]
-    cpu_before = run.cpu_seconds
-    run.simulate("top", deck(run, noise + "\n" + step_grid(grid_windows, GRID_TAUS * balance["tau"])))
+    run.simulate(name, deck(run, noise + "\n" + step_grid(grid_windows, GRID_TAUS * balance["tau"]), hold_code))
     data = measure.read_raw(run.folder / "top.raw")
     rows = read_log(run.folder / "harness.log")
     time_axis = data["time"]
     releases = orcite_bench.rising_edges(time_axis, data["v(x1.foot)"], run.vdd / 2)
     releases = [t for t in releases if t > RELEASE_NS * 1e-9]
-    cycles = [(release, row) for release, row in pair_releases(releases, rows) if row["phase"] in ("CAL", "BITS")]
+    cycles = [(release, row) for release, row in pair_releases(releases, rows)
+              if row["phase"] in ("CAL", "LEAD", "BITS")]
 
     # Check that no long step passed over an open decision
     times, analog_bits = measure.resolve_times(time_axis, data["v(out_a)"], data["v(out_b)"], [t for t, _ in cycles],
@@ -477,6 +482,48 @@ def calibrate(run, balance, noise_size, seed=None):
     if decision_step > DAMPING_STEP_TAUS:
         raise RuntimeError(f"a step of {decision_step:.3g} time constants passed over an open decision, "
                            "which gear can damp: the decisions of this run are not trustworthy")
+    return data, rows, cycles, times, analog_bits, decision_step
+
+
+def held_bits(run, balance, noise_size, code, seed=None):
+    """Figures of BIT_COUNT bits with noise from seed at a code held through ovr_code from reset.
+
+    Returns the slowest bit's resolve time, the bits slower than SLOW_NS and than the resolve limit, the
+    ones fraction and the run's CPU time.
+    """
+    cpu_before = run.cpu_seconds
+    _, rows, cycles, times, analog_bits, decision_step = noisy_transient(run, balance, noise_size, seed, code, "held")
+    held_index = [k for k, (_, row) in enumerate(cycles) if row["phase"] == "BITS"][:BIT_COUNT]
+    if len(held_index) < BIT_COUNT:
+        raise RuntimeError(f"only {len(held_index)} held releases in the data")
+    codes = {cycles[k][1]["code"] for k in held_index}
+    if codes != {code}:
+        raise RuntimeError(f"the harness applied codes {sorted(codes)}, not the held code {code}")
+    random_bits = calibrated_bits(rows)
+    mismatched = sum(int(random_bits[n]) != int(analog_bits[k]) for n, k in enumerate(held_index))
+    held_times = [float(times[k]) for k in held_index]
+    return {
+        "resolve_ns": max(held_times),
+        "slowest_bit": held_times.index(max(held_times)) + 1,
+        "slow_bits": sum(t > SLOW_NS for t in held_times),
+        "late_bits": sum(t > RESOLVE_LIMIT_NS for t in held_times),
+        "times_ns": held_times,
+        "ones_fraction": sum(random_bits) / len(random_bits),
+        "bit_mismatches": mismatched,
+        "decision_step_tau": decision_step,
+        "transient_cpu_s": run.cpu_seconds - cpu_before,
+    }
+
+
+def calibrate(run, balance, noise_size, seed=None):
+    """Calibration and the calibrated bits of one top transient with noise from seed; returns its figures.
+
+    noise_size is (step, gain, window length) from noise_setup. The result holds the figures that the top
+    bench prints, the log rows of the calibrating and calibrated cycles (rows) and the calibrated bits.
+    """
+    cpu_before = run.cpu_seconds
+    data, rows, cycles, times, analog_bits, decision_step = noisy_transient(run, balance, noise_size, seed)
+    time_axis = data["time"]
 
     # Calibration
     cal_cycles, done, final_code = calibration([row for _, row in cycles])

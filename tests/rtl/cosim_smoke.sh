@@ -52,4 +52,28 @@ echo "cosim smoke: cal_done at cycle $done_cycle, cal_fail $failed, code $code, 
 [ "$bits" -eq 100 ] || fail "$bits calibrated cycles, expected 100"
 [ "$finish" -eq 1 ] || fail "$finish closing rows, expected 1"
 
+# Hold a code through ovr_code: the same deck with +hold_code in the harness's arguments
+echo "cosim smoke: running ngspice with the code held at -37"
+rm -f "$log_file"
+sed 's/sim_args=\["orcite_top_harness.vvp"\]/sim_args=["orcite_top_harness.vvp" "+hold_code=-37"]/' \
+  tests/rtl/cosim_smoke.sp > "$build/cosim_hold.sp"
+grep -q 'hold_code=-37' "$build/cosim_hold.sp" || fail "the held deck has no +hold_code"
+{ time (cd "$build" && timeout 900 ngspice -b cosim_hold.sp > cosim_hold.out 2>&1) ; } 2>&1
+status=$?
+[ "$status" -eq 0 ] || fail "ngspice exited with status $status on the held deck, see $build/cosim_hold.out"
+[ -s "$log_file" ] || fail "no $log_file from the held deck"
+result="$(awk '
+  NR == 1 { next }
+  $7 == "LEAD" { lead++ }
+  $7 == "BITS" { bits++; if ($4 != -37) other++ }
+  $7 == "CAL" { cal++ }
+  $5 == 1 { done = 1 }
+  END { printf "%d %d %d %d %d\n", lead, bits, other, cal, done }' "$log_file")"
+read -r lead bits other cal done_flag <<< "$result"
+echo "cosim smoke: held run with $lead lead cycles, $bits bits, $other at another code, $cal calibrating rows, cal_done $done_flag"
+[ "$lead" -ge 1 ] || fail "no lead cycles in the held run"
+[ "$bits" -eq 100 ] || fail "$bits held bits, expected 100"
+[ "$other" -eq 0 ] || fail "$other held bits at a code other than -37"
+[ "$cal" -eq 0 ] && [ "$done_flag" -eq 0 ] || fail "the held run calibrated"
+
 echo "cosim smoke: PASS"
