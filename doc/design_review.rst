@@ -287,3 +287,9 @@ Found on the compact core
      - high
      - Drivers below the band, own gate lanes, wide PMOS.
      - sequences bench ``window_balance``; top ``code_change_sigma``
+   * - R31
+     - A pair held at its balance resolved too slowly at ss_cold; only calibrations that missed
+       the balance met the resolve row.
+     - high
+     - Pair PMOS widened from 0.5 to 1.4 um.
+     - held bench ``resolve_balanced``

@@ -379,6 +379,11 @@ def cascode_row(p, plan, bit, y):
     return gate_x, gate_y
 
 
+# Width of each pair device's half, and of the dummies beside it; the two halves of the block make one device
+PAIR_NMOS_HALF = "0.5u"
+PAIR_PMOS_HALF = "0.7u"
+
+
 def pair_half(p, array, y):
     """The left half of the pair block, drawn for out_a; the right half is its mirror image for out_b.
 
@@ -387,9 +392,13 @@ def pair_half(p, array, y):
     Returns the heights that the shared rails and lines need.
     """
     c = array.centre
-    n2 = y                 # lower NMOS row, gates below
-    n1 = y + 810           # upper NMOS row, gates above; the tail rail lies between them
-    p1 = n1 + 4800         # lower PMOS row, gates below
+    # Devices wider than the first drawn ones (0.5 and 0.25 um a half) grow away from the tail and VDD
+    # rails, so the rows and the bridges above the NMOS rows move by the growth
+    grow_n = round(float(PAIR_NMOS_HALF[:-1]) * 1000) - 500
+    grow_p = round(float(PAIR_PMOS_HALF[:-1]) * 1000) - 250
+    n2 = y + grow_n        # lower NMOS row, gates below
+    n1 = n2 + 810          # upper NMOS row, gates above; the tail rail lies between them
+    p1 = n1 + 4800 + grow_n + grow_p   # lower PMOS row, gates below
     p2 = p1 + 1900         # upper PMOS row, gates above; the VDD rail and its tap lie between them
     tail = (n2 + 250, n2 + 560)
     vdd = (p1 + 600, p1 + 1300)
@@ -421,8 +430,8 @@ def pair_half(p, array, y):
         p.rect("Metal1", source.left, min(source.bottom, bar.top), source.right, max(source.top, bar.bottom))
 
     # NMOS rows: A over B, dummies outside
-    a = Mos(p, "nmos", "0.5u", "0.3u", 1, left + 60, n1)
-    b = Mos(p, "nmos", "0.5u", "0.3u", 1, left + 60, n2, gate="bottom")
+    a = Mos(p, "nmos", PAIR_NMOS_HALF, "0.3u", 1, left + 60, n1)
+    b = Mos(p, "nmos", PAIR_NMOS_HALF, "0.3u", 1, left + 60, n2, gate="bottom")
     for mos, up in ((a, False), (b, True)):
         source = mos.contacts[0]
         if up:
@@ -433,8 +442,8 @@ def pair_half(p, array, y):
     to_other(*gate_point(a))
     to_other(Mos.centre(b.contacts[1])[0], Mos.centre(b.contacts[1])[1])
     to_own(*gate_point(b))
-    dummy(Mos(p, "nmos", "0.5u", "0.3u", 1, c - 4500, n1), tail, False)
-    dummy(Mos(p, "nmos", "0.5u", "0.3u", 1, c - 4500, n2, gate="bottom"), tail, True)
+    dummy(Mos(p, "nmos", PAIR_NMOS_HALF, "0.3u", 1, c - 4500, n1), tail, False)
+    dummy(Mos(p, "nmos", PAIR_NMOS_HALF, "0.3u", 1, c - 4500, n2, gate="bottom"), tail, True)
 
     # Half of the footer, sources out to the substrate tie
     foot = Mos(p, "nmos", "1u", "0.13u", 1, c - 5900, n2, gate="bottom")
@@ -450,8 +459,8 @@ def pair_half(p, array, y):
     p.rect("Metal1", c - 5900 + 70, tail[0], c, tail[1])
 
     # PMOS rows: A over B as in the NMOS rows, precharge and dummies outside
-    pa = Mos(p, "pmos", "0.25u", "0.3u", 1, left, p1, gate="bottom")
-    pb = Mos(p, "pmos", "0.25u", "0.3u", 1, left, p2)
+    pa = Mos(p, "pmos", PAIR_PMOS_HALF, "0.3u", 1, left, p1, gate="bottom")
+    pb = Mos(p, "pmos", PAIR_PMOS_HALF, "0.3u", 1, left, p2)
     pre = Mos(p, "pmos", "0.3u", "0.13u", 1, c - 4500, p1, gate="bottom")
     for mos, up in ((pa, True), (pre, True), (pb, False)):
         source = mos.contacts[0]
@@ -461,9 +470,10 @@ def pair_half(p, array, y):
             p.rect("Metal1", source.left, vdd[1], source.right, source.bottom)
     drain_x, drain_y = Mos.centre(pa.contacts[1])
     to_own(drain_x, drain_y)
-    pre_x = Mos.centre(pre.contacts[1])[0]
-    p.via("Metal1", pre_x, drain_y)
-    p.rect("Metal2", pre_x - 190, drain_y - 190, drain_x, drain_y + 190)
+    # The precharge drain joins on Metal2 at its own contact's height, which a wider pair device leaves
+    pre_x, pre_drain_y = Mos.centre(pre.contacts[1])
+    p.via("Metal1", pre_x, pre_drain_y)
+    p.rect("Metal2", pre_x - 190, min(pre_drain_y, drain_y) - 190, drain_x, max(pre_drain_y, drain_y) + 190)
     to_other(*gate_point(pa))
     to_other(*Mos.centre(pb.contacts[1]))
     to_own(*gate_point(pb))
@@ -473,23 +483,23 @@ def pair_half(p, array, y):
     pre_y = (bar.bottom + bar.top) // 2
     p.stack("Metal1", "Metal4", pre_gate_x, pre_y)
     p.rect("Metal4", pre_gate_x - 190, pre_y - 100, c, pre_y + 100)
-    dummy(Mos(p, "pmos", "0.25u", "0.3u", 1, c - 5900, p1, gate="bottom"), vdd, True)
-    dummy(Mos(p, "pmos", "0.25u", "0.3u", 1, c - 4500, p2), vdd, False)
+    dummy(Mos(p, "pmos", PAIR_PMOS_HALF, "0.3u", 1, c - 5900, p1, gate="bottom"), vdd, True)
+    dummy(Mos(p, "pmos", PAIR_PMOS_HALF, "0.3u", 1, c - 4500, p2), vdd, False)
 
     # VDD rail with its well tap, wells and implant
     p.rect("Metal1", c - 5900, vdd[0], c, vdd[1])
     p.rect("Activ", c - 5800, vdd[0] + 50, c, vdd[1] - 50)
     for x in range(c - 5600, c - 200, 500):
         p.rect("Cont", x, vdd[0] + 270, x + 160, vdd[0] + 430)
-    p.rect("NWell", c - 6300, p1 - 1000, c, p2 + 1300)
-    p.rect("pSD", c - 6080, p1 - 600, c, p1 + 300)
-    p.rect("pSD", c - 6080, p2 - 300, c, p2 + 600)
+    p.rect("NWell", c - 6300, p1 - 1000 - grow_p, c, p2 + 1300 + grow_p)
+    p.rect("pSD", c - 6080, p1 - 600 - grow_p, c, p1 + 300)
+    p.rect("pSD", c - 6080, p2 - 300, c, p2 + 600 + grow_p)
 
     # This side's node line and the other's
-    low_own, high = n2 - 1300, p2 + 1000
+    low_own, high = n2 - 1300, p2 + 1000 + grow_p
     p.rect("Metal2", own_x - 100, low_own, own_x + 100, high)
     p.rect("Metal2", other_x - 100, n2 - 450, other_x + 100, p2 + 400)
-    return {"n1": n1, "n2": n2, "p1": p1, "p2": p2, "vdd": (vdd[0] + vdd[1]) // 2, "vdd_x": c - 5600,
+    return {"n1": n1, "n2": n2, "p1": p1, "p2": p2, "bridges": n1 + 1650 + grow_n, "vdd": (vdd[0] + vdd[1]) // 2, "vdd_x": c - 5600,
             "joint": n2 - 1000, "foot": (foot_x, foot_y), "pre": (pre_gate_x, pre_y), "top": high + 400}
 
 
@@ -500,7 +510,7 @@ def pair_block(d, array, y):
     pair_half(Mirror(d, c), array, y)
 
     # Bridges: each node crosses once on Metal3 and once on Metal4, so both see the same wiring
-    base = rows["n1"] + 1650
+    base = rows["bridges"]
     for level, (start, end), layer in ((base, (c - 1500, c + 500), "Metal3"),
                                        (base + 600, (c - 500, c + 1500), "Metal4"),
                                        (base + 1200, (c - 500, c + 1500), "Metal3"),

@@ -7,9 +7,11 @@
 * moves with size, so the pair is kept small to keep the bank LSB in reach.
 XMNA out_a out_b tail VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNB out_b out_a tail VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* PMOS half the NMOS width: restores the high side, adds little capacitance
-XMPA out_a out_b VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPB out_b out_a VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 1.4 um PMOS: the drawn core puts 12.9 fF of wiring on each node, so the PMOS
+* carries the regeneration at ss_cold, where the balanced point's time constant is
+* 0.38 ns against 0.62 ns with 0.5 um, and the bank LSB falls to 0.15 sigma_n
+XMPA out_a out_b VDD VDD sg13_lv_pmos w=1.4u l=0.3u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+XMPB out_b out_a VDD VDD sg13_lv_pmos w=1.4u l=0.3u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
 
 * Precharge
 * Minimum length: 0.3 um pulls 15 fF to VDD in well under a nanosecond

@@ -755,15 +755,62 @@ The resolve row stood at 7.95 ns (ss_cold sample 14) on the compact core only be
 ss_cold samples calibrated 2.3 to 25 sigma_n from balance and resolved fast (`signoff sim
 signoff/orcite.toml top --corner ss_cold --samples 20`, compact core). The four samples that came
 within 1 sigma_n of balance had their slowest bits at 5.4 to 7.95 ns. With the drivers below the
-band five samples come within 1 sigma_n, and their slowest bits take 5.8 to 9.5 ns (sample 6: code
+band five samples came within 1 sigma_n, and their slowest bits took 5.8 to 9.5 ns (sample 6: code
 held 0.12 sigma_n from balance, balanced-point time constant 0.69 ns, two of its 100 bits above 8
-ns). The slow bits dwell for several nanoseconds at the offset saddle of the calibrated pair, about
-19 mV of difference at code 100, before they escape. The balanced point's time constant at ss_cold
-is 0.59 to 0.71 ns over the samples against the plan's 0.4 ns, so a working calibration misses the
-row. A scratch balanced point of the extracted core with the pair's PMOS 1.6 times wider gave 0.48 ns
-at ss_cold and 0.15 ns at tt, with LSB/sigma_n falling from 0.32 to 0.21 (ss_cold) and from 0.27 to
-0.21 (tt), but it would also widen every flip code and trim_range by about the same factor, so the pair
-is left to the third revision's sizing.
+ns). No bench held the pair at its balance, so the top bench judged the row only where calibration
+happened to reach it.
+
+The bench `held` (benches/held.py) now does. At ss_cold it runs the top bench's calibration once,
+finds the noiseless flip between two adjacent held codes from there, holds each of the five codes
+nearest it through ovr_en and ovr_code (the harness's `+hold_code`) for 100 bits with injected noise,
+and fits the exponential tail of the 500 resolve times: a bit that leaves the balance with a small
+difference takes t0 + tau ln(swing / difference), so the times above the median exceed it by an
+exponential whose mean is the tail's time constant. Its row `resolve_balanced` judges the time that
+one bit in 10^4 exceeds, so that one 100-bit run in 100 holds a bit that slow; the slowest of the
+500 bits is printed beside it. On the core as it was (`signoff sim signoff/orcite.toml held --corner
+ss_cold --samples 0`, extracted core, pair PMOS 0.5 um) the flip lay at +88.4, the calibrated run
+held +95 (2.1 sigma_n off) with its slowest bit at 5.30 ns, the five held codes gave slowest bits of
+6.10 to 7.86 ns, the tail's time constant was 0.775 +- 0.049 ns against 0.624 ns at the balanced
+point, and one bit in 10^4 would take 10.1 ns (one in 1000: 8.3 ns). The slowest of 500 stayed below
+8 ns in that draw, which is why the row takes the tail and not the slowest bit: the tail's figure
+has a sampling error of about 0.4 ns, the slowest bit's several nanoseconds.
+
+The cause is a pair too weak for the 12.9 fF of wiring on each core node. Each attempt widened the
+pair in the schematic and in the layout (the rows move apart by the growth, DRC and LVS clean), and
+was judged on its extracted core at ss_cold without mismatch (`signoff sim signoff/orcite_core.toml
+core --corner ss_cold --samples 0` for the time constant and LSB, the trim bench for the flip code):
+
+| Attempt | pair NMOS, PMOS (um) | tau at the balanced point (ns) | LSB / sigma_n | nominal flip code |
+|---|---|---|---|---|
+| core as it was | 1.0, 0.5 | 0.624 | 0.324 | +88 |
+| 1 | 1.0, 0.8 | 0.479 | 0.211 | not run |
+| 2 | 1.0, 1.0 | 0.431 | 0.182 | +46 |
+| 3 | 1.5, 0.8 | 0.417 | 0.181 | +59 |
+| 4 | 1.5, 1.0 | 0.374 | 0.156 | +47 |
+| 5 | 1.0, 1.4 | 0.381 | 0.149 | +31 |
+| 6 | 1.5, 1.4 | 0.325 | 0.127 | not run |
+
+At the balanced point both halves of the pair conduct, and at half the NMOS width the PMOS gave
+little of the loop's gain. Per micrometre added, the PMOS lowered the time constant about twice as
+much as the NMOS (attempts 1 to 3), and it adds no NMOS mismatch to the flip code. Attempt 5 is built: 0.7 um in each
+half of the pair block. Its wider PMOS rows also move the pre_n line on Metal4 0.45 um farther from
+out_a's Metal4 bridge, so pre_n couples 0.27 fF to out_a and 0.15 fF to out_b (Magic extraction)
+instead of 0.49 and 0.19 fF, and the nominal flip code fell from +88 to +31 at ss_cold, from +51 to
++17 at tt and from +47 to +16 at ff_hot (trim bench). Attempt 6 was faster still, but wider NMOS
+add mismatch and gate capacitance for a margin that the row does not need.
+
+With attempt 5 (`signoff sim signoff/orcite.toml held --corner ss_cold --samples 0`, extracted core)
+the flip lies at +30.5, the calibrated run holds +35 (0.63 sigma_n off) with its slowest bit at
+3.91 ns, the five held codes give slowest bits of 3.91 to 4.11 ns, and the tail's time constant is
+0.392 +- 0.025 ns against 0.381 ns at the balanced point, so the transient agrees with the DC figure
+to 3%. One bit in 10^4 takes 5.47 ns. With the narrow PMOS the tail's time constant was 1.24 times
+the balanced point's, since the pair dwelt longer near the saddle where the injected noise keeps
+pushing it.
+
+The wider pair lowers the LSB in volts more than sigma_n, so LSB/sigma_n meets its row, and the same
+mismatch now spans more codes: the flip codes of the ss_cold samples reach -105 and +238 (trim bench,
+20 samples), against a range of 255. The larger unit current that would restore the range is not
+built yet (trim_range in signoff/pending).
 
 ## Trim bias figures
 
