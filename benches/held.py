@@ -28,24 +28,28 @@ def offset_name(offset):
     return f"offset_{'m' if offset < 0 else 'p' if offset > 0 else ''}{abs(offset)}"
 
 
-def next_pair(flips):
-    """Adjacent codes to search next for the flip, from the flip currents found so far at held codes.
+def next_pair(flips, unit):
+    """Adjacent codes to search next for the flip, from the flip currents in A found so far at held codes.
 
-    With one code, the pair that held_flip_code names; with more, the pair about the flip that a straight
-    line through the two codes nearest the sign change (or the two nearest zero current) predicts.
+    The flip current falls by about one bank unit (unit, in A) a code, but bit 0's step and the carries
+    differ from it, so the slope is taken across the widest span of codes known, or one unit a code
+    while that span is a single code. The pair lies about the flip that this slope predicts from the
+    code with the smallest current; where both of its codes are known, the pair that held_flip_code names.
     """
     found, pair = held_flip_code(flips)
     if found is not None:
         raise ValueError(f"the flip is already bracketed at {found:.3f}")
-    if len(flips) < 2:
-        return pair
-    codes = sorted(flips, key=lambda code: abs(flips[code]))[:2]
-    low, high = sorted(codes)
-    slope = (flips[high] - flips[low]) / (high - low)
+    if not unit > 0:
+        raise ValueError(f"unit current {unit} is not positive")
+    low, high = min(flips), max(flips)
+    slope = (flips[high] - flips[low]) / (high - low) if high - low >= 2 else -unit
     if not slope < 0:
         return pair
-    estimate = low - flips[low] / slope
-    first = max(-255, min(int(estimate // 1), 254))
+    nearest = min(flips, key=lambda code: abs(flips[code]))
+    estimate = nearest - flips[nearest] / slope
+    first = max(-255, min(math.floor(estimate), 254))
+    if first in flips and first + 1 in flips:
+        return pair
     return first, first + 1
 
 
@@ -87,7 +91,7 @@ def flip_code(run, balance, start):
         found, _ = held_flip_code(flips)
         if found is not None:
             return found, flips
-        pending = next_pair(flips)
+        pending = next_pair(flips, balance["unit_current"])
     raise RuntimeError(f"no two adjacent held codes bracket the flip: {flips}")
 
 
@@ -102,6 +106,17 @@ def hold_code(job):
     return top.held_bits(held, balance, noise_size, code, run.noise_seed + SEED_STEP * (index + 1))
 
 
+def calibrated_run(job):
+    """Figures and CPU seconds of the top bench's calibration with its own noise, in a folder of its own."""
+    run, balance, noise_size = job
+    calibrated = copy.copy(run)
+    calibrated.folder = run.folder / "calibrated"
+    calibrated.folder.mkdir(exist_ok=True)
+    calibrated.cpu_seconds = 0.0
+    say("held: calibrated run")
+    return top.calibrate(calibrated, balance, noise_size)["figures"], calibrated.cpu_seconds
+
+
 def main():
     run = orcite_bench.Run()
 
@@ -113,26 +128,30 @@ def main():
     print(f"lsb_over_noise = {balance['lsb_over_noise']:.6g}")
     print(f"tau_bp_ns = {balance['tau'] * 1e9:.6g}")
 
-    # The calibrated run with the top bench's noise, for its code and its slowest bit
-    say("held: calibrated run")
-    calibrated = top.calibrate(run, balance, noise_size)["figures"]
+    # The calibrated run with the top bench's noise runs beside the flip search and the held codes
+    with ProcessPoolExecutor(max_workers=min(len(HELD_OFFSETS) + 1, os.cpu_count() or 1)) as pool:
+        calibrating = pool.submit(calibrated_run, (run, balance, noise_size))
+
+        # The noiseless flip between two adjacent held codes, searched from the balanced point's prediction
+        start = max(-255, min(255, round(balance["predicted_flip"])))
+        flip, flips = flip_code(run, balance, start)
+
+        # Hold each code about the flip with noise of its own, side by side
+        nearest = round(flip)
+        codes = [max(-255, min(255, nearest + offset)) for offset in HELD_OFFSETS]
+        jobs = [(run, balance, noise_size, index, code) for index, code in enumerate(codes)]
+        outcomes = list(pool.map(hold_code, jobs))
+        calibrated, calibrated_cpu = calibrating.result()
+    run.cpu_seconds += calibrated_cpu
+
     for name in ("final_code", "ones_fraction", "resolve_ns", "slow_bits"):
         value = calibrated[name]
         print(f"calibrated_{name} = {value if isinstance(value, int) else f'{value:.6g}'}")
-
-    # The noiseless flip between two adjacent held codes, searched from the calibrated code
-    flip, flips = flip_code(run, balance, calibrated["final_code"])
     for code in sorted(flips):
         print(f"held_flip_current_{'minus' if code < 0 else 'code'}{abs(code)}_na = {flips[code] * 1e9:.6g}")
     print(f"held_flip_code = {flip:.6g}")
     print(f"calibrated_offset_sigma = {(calibrated['final_code'] - flip) * balance['lsb_over_noise']:.6g}")
 
-    # Hold each code about the flip with noise of its own, side by side
-    nearest = round(flip)
-    codes = [max(-255, min(255, nearest + offset)) for offset in HELD_OFFSETS]
-    jobs = [(run, balance, noise_size, index, code) for index, code in enumerate(codes)]
-    with ProcessPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1)) as pool:
-        outcomes = list(pool.map(hold_code, jobs))
     for offset, code, figures in zip(HELD_OFFSETS, codes, outcomes):
         run.cpu_seconds += figures["transient_cpu_s"]
         name = offset_name(offset)

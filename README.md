@@ -50,41 +50,47 @@ Every figure below comes from the extracted core (Magic, capacitance only, with 
 merged) inside the schematic netlists of the other blocks, with the calibration logic in ngspice
 through d_cosim. Noise in transient is injected from a `.noise` analysis at the balanced point, so
 every noise and ones-fraction figure is an estimate. The run is the clean-clone `.ci/run` of the
-present tree (45 minutes on 8 cores, SIGNOFF OPEN for both configurations, exit 0): the benches `top`
-and `trim` at the nominal corner and 20 mismatch samples at tt, ss_cold and ff_hot (126 runs), and
-the bench `sequences` at tt. Worst is over all 63 runs of a bench.
+present tree (117 minutes on 8 cores of a 2.0 GHz host, SIGNOFF OPEN for orcite and SIGNOFF PASS for
+orcite_core, exit 0): the benches `top` and `trim` at the nominal corner and 20 mismatch samples at tt,
+ss_cold and ff_hot (126 runs), the bench `held` at ss_cold and the bench `sequences` at tt. Worst is
+over all 63 runs of a bench.
 
-The drawn core does not yet meet the specification. Its wiring adds 12.9 fF to each core node,
-3 to 4 times the pair's gate capacitance that the plan allows, its source nodes still recover too
-slowly at ss_cold, vcasc sags while the calibration changes the code and vbias settles late in some
-samples, the two core nodes carry unequal coupling from pre_n, and the balanced point's time
-constant at ss_cold is 0.59 to 0.71 ns against the 0.4 ns that the resolve row needs once
-calibration works there. doc/design_notes.md (Core node capacitance far above its budget, Source
-nodes too slow to recover at ss_cold, vcasc under the calibration's code changes, A layout offset of
-tens of codes, Resolve time at ss_cold) gives the causes and the attempts, and the figures of the
-earlier runs are kept there for comparison.
+The drawn core does not yet meet the specification. Its wiring adds 12.9 fF to each core node, about
+twice the gate capacitance of the pair, whose PMOS is now 1.4 um wide so that the balanced point's
+time constant at ss_cold is 0.35 to 0.41 ns; its source nodes still recover slowly at ss_cold, vcasc
+sags while the calibration changes the code and vbias settles late in some samples, the two core
+nodes carry unequal coupling from pre_n, and the same mismatch now spans more codes.
+doc/design_notes.md (Core node capacitance far above its budget, Source nodes too slow to recover at
+ss_cold, vcasc under the calibration's code changes, A layout offset of tens of codes, Resolve time
+at ss_cold) gives the causes and the attempts, and the figures of the earlier runs are kept there for
+comparison.
 
 | Row | Limit | Worst | Status | Source |
 |---|---|---|---|---|
-| main_typ: ones fraction at tt | 0.3 to 0.7 | 0.47 | met | extracted core, top at tt |
-| main_corners: ones fraction at every corner | 0.3 to 0.7 | 0.11 (ss_cold); tt 0.47, ff_hot 0.44 | missed | extracted core, top at each corner |
-| resolve: worst release to 10% of the rails, ss_cold | at most 8 ns | 9.51 ns (sample 6) | missed | extracted core, top at ss_cold, 20 samples |
-| cal_cycles: last change of the code | at most 150 | 121 (ss_cold sample 12) | met | extracted core, top, 60 runs |
-| residual: flip current at the held code, in sigma_n | at most 0.4 | 21.6 (ss_cold sample 20); tt 4.4, ff_hot 2.0 | missed | extracted core, top, 60 runs |
-| power at tt, analog blocks only | at most 60 uW | 13.3 uW | met | extracted core, top at tt |
-| trim_lsb: larger of nominal and decision LSB over sigma_n | at most 0.2 | 0.390 (ss_cold sample 20) | missed | extracted core, trim, 60 runs |
-| trim_range: sigma of the flip code over 255 | at most 0.2 | 0.35 (ss_cold); tt 0.15, ff_hot 0.12 | missed | extracted core, trim, 20 samples per corner |
-| memory (own row): flip shift after a 1 and a 0 | at most 0.2 sigma_n | 0.168 (ss_cold sample 6); tt 0.052, ff_hot 0.106 | met | extracted core, trim, 60 runs |
-| trim_monotonic (own row): smallest equilibrium step | at least 0 | 0.877 LSB (tt) | met | extracted core, trim, nominal corners |
-| window_balance (own row): flip located by the averaging window's decisions less the held codes' flip, eight noise sequences | -0.15 to 0.15 sigma_n | -0.015 | met | extracted core, sequences at tt |
-| code_change (own row): flip shift when the code changed in the decision's own precharge | -0.1 to 0.1 sigma_n | 0.31 (ss_cold sample 4); tt 0.078, ff_hot 0.081 | missed | extracted core, top, 60 runs |
-| core_lsb (drawn core's row) | at most 0.2 | 0.324 (ss_cold) | missed | extracted core, core bench, nominal corners |
+| main_typ: ones fraction at tt | 0.3 to 0.7 | 0.48 | met | extracted core, top at tt |
+| main_corners: ones fraction at every corner | 0.3 to 0.7 | 0.25 (ss_cold); tt 0.48, ff_hot 0.52 | missed | extracted core, top at each corner |
+| resolve: worst release to 10% of the rails, ss_cold | at most 8 ns | 5.68 ns (sample 5) | met | extracted core, top at ss_cold, 20 samples |
+| resolve_balanced (own row): time that one bit in 10^4 exceeds, codes held about the flip, ss_cold | at most 8 ns | 5.47 ns (slowest of 500 held bits 4.11 ns) | met | extracted core, held at ss_cold |
+| cal_cycles: last change of the code | at most 150 | 118 (ff_hot sample 3) | met | extracted core, top, 60 runs |
+| residual: flip current at the held code, in sigma_n | at most 0.4 | 6.3 (ss_cold sample 19); tt 1.5, ff_hot 0.76 | missed | extracted core, top, 60 runs |
+| power at tt, analog blocks only | at most 60 uW | 12.4 uW | met | extracted core, top at tt |
+| trim_lsb: larger of nominal and decision LSB over sigma_n | at most 0.2 | 0.174 (ss_cold sample 1) | met | extracted core, trim, 60 runs |
+| trim_range: sigma of the flip code over 255 | at most 0.2 | 0.359 (ss_cold); tt 0.157, ff_hot 0.124 | missed | extracted core, trim, 20 samples per corner |
+| memory (own row): flip shift after a 1 and a 0 | at most 0.2 sigma_n | 0.152 (ss_cold sample 19); tt 0.029, ff_hot 0.077 | met | extracted core, trim, 60 runs |
+| trim_monotonic (own row): smallest equilibrium step | at least 0 | 0.882 LSB (tt) | met | extracted core, trim, nominal corners |
+| window_balance (own row): flip located by the averaging window's decisions less the held codes' flip, eight noise sequences | -0.15 to 0.15 sigma_n | 0.032 | met | extracted core, sequences at tt |
+| code_change (own row): flip shift when the code changed in the decision's own precharge | -0.1 to 0.1 sigma_n | -0.29 (ss_cold sample 12); ff_hot 0.155 (sample 19), tt 0.038 | missed | extracted core, top, 60 runs |
+| core_lsb (drawn core's row) | at most 0.2 | 0.167 (ff_hot) | met | extracted core, core bench, nominal corners |
 | entropy, model_flip, entropy_drift | | | not built | model |
 | logic_bench, logic_reset, flow rows | | | not built | logic |
 
-At tt the eight noise sequences hold codes 50 and 51 about a noiseless flip of 50.68 between the held
-codes, and their ones fractions lie between 0.36 and 0.56; the window's averages lie within 0.2
-sigma_n of the flip. The planted layout fault (a missing Via2 between bank A's bit 5 cascode and its
+At tt the eight noise sequences hold codes 16 to 19 about a noiseless flip of 17.33 between the held
+codes, and their ones fractions lie between 0.33 and 0.62; the window's averages lie within 0.2
+sigma_n of the flip. At ss_cold the held bench finds the noiseless flip at +30.5; the five codes held
+about it give ones fractions of 0.39 to 0.63 and slowest bits of 3.91 to 4.11 ns, beside the
+calibrated run's code +35 (0.63 sigma_n off the flip), ones fraction 0.25 and slowest bit 3.91 ns.
+The tail of the 500 held bits has a time constant of 0.392 +- 0.025 ns against 0.381 ns at the
+balanced point. The planted layout fault (a missing Via2 between bank A's bit 5 cascode and its
 trunk) is caught by LVS; the schematic fault bit6_fingers is not caught, because the benches simulate
 the extracted core (signoff/pending).
 
@@ -92,16 +98,17 @@ Other figures of the same run (ranges over the nominal run and the 20 samples):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| LSB / sigma_n | 0.270 to 0.291 | 0.301 to 0.390 | 0.262 to 0.272 |
-| sigma_n, nominal (mV, estimate) | 0.604 | 0.509 | 0.708 |
-| out_a extracted (fF) against the pair's gate capacitance (fF) | 12.9 against 4.2 to 4.3 | 12.9 against 3.3 to 3.6 | 12.9 against 4.5 to 4.6 |
-| recovery_memory_over_noise | 6e-5 to 9e-5 | 0.196 to 0.286 | 4e-6 to 1.2e-5 |
-| tau_bit0_ns | 0.92 to 1.08 | 2.5 to 3.3 | 0.76 to 0.84 |
-| Nominal flip code (no mismatch) | +51 | +88 | +47 |
-| code_change_sigma, nominal | 0.021 | 0.174 | 0.016 |
-| carry_step_lsb | -1.97 to 1.41 | -3.78 to 2.61 | -1.27 to 1.90 |
-| CPU time of one top run (s), 8 runs side by side | 148 to 205 | 134 to 236 | 143 to 176 |
-| CPU time of one trim run (s), 8 runs side by side | 115 to 191 | 131 to 213 | 110 to 179 |
+| LSB / sigma_n | 0.155 to 0.171 | 0.139 to 0.174 | 0.160 to 0.174 |
+| sigma_n, nominal (mV, estimate) | 0.614 | 0.547 | 0.707 |
+| Balanced point's time constant (ns) | 0.118 to 0.127 | 0.351 to 0.413 | 0.091 to 0.097 |
+| out_a extracted (fF) against the pair's gate capacitance (fF) | 12.9 against 7.0 to 7.1 | 12.9 against 5.8 to 6.1 | 12.9 against 7.4 to 7.5 |
+| recovery_memory_over_noise | 3e-5 to 5e-5 | 0.092 to 0.119 | 2e-6 to 8e-6 |
+| tau_bit0_ns | 0.92 to 1.10 | 2.5 to 3.4 | 0.75 to 0.85 |
+| Nominal flip code (no mismatch) | +17 | +31 | +16 |
+| code_change_sigma, nominal | 0.002 | 0.018 | 0.106 |
+| carry_step_lsb | -1.73 to 1.88 | -3.71 to 2.42 | -0.98 to 1.43 |
+| CPU time of one top run (s), 8 runs side by side | 433 to 656 | 451 to 673 | 323 to 497 |
+| CPU time of one trim run (s), 8 runs side by side | 214 to 506 | 208 to 370 | 189 to 321 |
 
 ## Sign-off
 
@@ -118,6 +125,14 @@ about it. Because one window's average scatters by about a quarter of sigma_n, i
 sequences, whose sampling error is about 0.05 sigma_n. The top bench prints, beside the residual,
 the shift of the flip at the calibrated code when the code changed in the decision's own precharge,
 from one code below after a 1 and from one code above after a 0 (row `code_change`).
+
+The bench `held` (`benches/held.py`) holds the pair at its balance at ss_cold: it finds the noiseless
+flip between two adjacent held codes, searched from the balanced point's prediction, holds each of the
+five codes nearest it through `ovr_en` and `ovr_code` for 100 bits with injected noise, and prints each
+code's ones fraction and slowest bit beside those of the top bench's calibration with the same noise,
+which it runs alongside. Its row `resolve_balanced`
+judges the time that one bit in 10^4 exceeds, from the exponential tail of the 500 resolve times,
+because the slowest of 500 bits scatters by nanoseconds where the tail's fit scatters by tenths.
 
 `signoff/orcite_core.toml` is the configuration of the drawn core, of kind analog. It runs the
 kit's DRC, LVS and capacitance extraction on build/gds/orcite_core.gds, and its one row, `core_lsb`,
@@ -147,7 +162,7 @@ make
 make test
 ```
 
-Run the whole sign-off, which takes about 45 minutes on 8 cores:
+Run the whole sign-off, which took 117 minutes on 8 cores of a 2.0 GHz host:
 
 ```
 make signoff

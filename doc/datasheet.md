@@ -41,9 +41,9 @@ Hold `rst_n` low for at least 400 ns after VDD has reached its final value. The 
 precharged through a replica of its reference during reset. The top testbench ramps VDD in 100 ns
 and releases reset at 500 ns, so it uses exactly this minimum. vcasc does not hold its level while
 the calibration changes the code: every bit that turns on charges its cascode gate from vcasc,
-whose pull-up is weak, so vcasc sits 14 to 19 mV low through the calibration at tt and up to 90 mV
-low at ss_cold, and returns only once the code is held. The calibration at ss_cold therefore sees
-another bank than the held code.
+whose pull-up is weak, so vcasc sits low through the calibration and returns only 1.8 to 2.9 us
+after power-up, once the code is held. The calibration at ss_cold therefore sees another bank than
+the held code.
 
 ## Layout
 
@@ -62,28 +62,29 @@ The figures come from the run that the README names: the extracted core with the
 schematics, noise injected from `.noise` at the balanced point, so noise and ones-fraction figures
 are estimates. Ranges cover the nominal run and the 20 mismatch samples at each corner.
 
-The drawn core does not meet the specification yet. Its wiring lowers sigma_n by about a third, so
-the trim step is too coarse against the noise, vcasc sags while the calibration changes the code,
-so calibration at ss_cold ends far from the balance in most samples, and where it does come close
-there, the slowest bits take longer than 8 ns. At tt the calibration holds the balance in the
-nominal run and over eight noise sequences, but not in every mismatch sample. Do not use this
-revision for random bits.
+The drawn core does not meet the specification yet. vcasc sags while the calibration changes the
+code, so calibration at ss_cold ends more than 1 sigma_n from the balance in about half of the
+samples, and the trim's range is too narrow for the spread of the flip codes at ss_cold. At tt the
+calibration holds the balance in the nominal run and over eight noise sequences, but not in every
+mismatch sample. Every bit resolves within 5.7 ns at ss_cold, also with the code held at the balance.
+Do not use this revision for random bits.
 
 | Characteristic | tt (1.2 V, 27 C) | ss_cold (1.0 V, -40 C) | ff_hot (1.32 V, 105 C) |
 |---|---|---|---|
-| Calibration, cycles from reset release | 108 to 117 | 3 to 121 | 108 to 116 |
-| Calibrated code, nominal run | 51 | 95 | 47 |
-| Ones fraction after calibration, 100 bits | 0 to 0.73 | 0 to 1 | 0.06 to 0.66 |
-| Worst resolve time over 100 bits, release to 10% of the rails (ns) | 1.42 to 2.71 | 2.92 to 9.51 | 1.52 to 1.98 |
-| Supply power of the analog blocks after calibration (uW) | 11.8 to 15.6 | 5.3 to 7.1 | 20.0 to 25.4 |
-| Core noise sigma_n (mV, estimate, nominal) | 0.60 | 0.51 | 0.71 |
-| Imbalance left at the held code (sigma_n) | 0.03 to 4.4 | 0.12 to 21.6 | 0.008 to 2.0 |
-| Trim LSB / sigma_n | 0.27 to 0.29 | 0.30 to 0.39 | 0.26 to 0.27 |
-| Flip shift after a 1 and after a 0, trim bench (sigma_n) | 0.018 to 0.052 | 0.027 to 0.168 | 0.025 to 0.106 |
-| Flip shift when the code changed in the decision's precharge (sigma_n) | -0.007 to 0.078 | -0.13 to 0.31 | -0.022 to 0.081 |
+| Calibration, cycles from reset release | 108 to 116 | 106 to 117 | 107 to 118 |
+| Calibrated code, nominal run | 17 | 35 | 16 |
+| Ones fraction after calibration, 100 bits | 0.12 to 0.76 | 0.05 to 0.83 | 0.32 to 0.79 |
+| Worst resolve time over 100 bits, release to 10% of the rails (ns) | 1.27 to 1.96 | 3.05 to 5.68 | 0.99 to 1.35 |
+| Resolve time that one bit in 10^4 exceeds, code held at the five codes nearest the balance (ns) | | 5.47 (nominal) | |
+| Supply power of the analog blocks after calibration (uW) | 11.7 to 15.6 | 5.3 to 7.5 | 20.3 to 25.6 |
+| Core noise sigma_n (mV, estimate, nominal) | 0.61 | 0.55 | 0.71 |
+| Imbalance left at the held code (sigma_n) | 0.02 to 1.5 | 0.23 to 6.3 | 0.018 to 0.76 |
+| Trim LSB / sigma_n | 0.155 to 0.171 | 0.139 to 0.174 | 0.160 to 0.174 |
+| Flip shift after a 1 and after a 0, trim bench (sigma_n) | 0.002 to 0.029 | 0.010 to 0.152 | 0.029 to 0.077 |
+| Flip shift when the code changed in the decision's precharge (sigma_n) | -0.038 to 0.032 | -0.29 to 0.085 | -0.034 to 0.155 |
 | Wiring capacitance on out_a, extracted (fF) | 12.9 | 12.9 | 12.9 |
 
-At ss_cold sample 16 the code reached the rail and cal_fail was set (the 3 cycles above). At tt eight
-noise sequences of the nominal run hold codes 50 and 51 about a noiseless flip of 50.68, with ones
-fractions of 0.36 to 0.56. Every row that the specification names and this revision misses stands in
+At ss_cold sample 1 the calibration held code 255, at the rail, with a ones fraction of 0.19; its
+noiseless flip lies at +238. At tt eight noise sequences of the nominal run hold codes 16 to 19 about
+a noiseless flip of 17.33, with ones fractions of 0.33 to 0.62. Every row that the specification names and this revision misses stands in
 `signoff/pending` with its worst figure. The power figure does not include the calibration logic.

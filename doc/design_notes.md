@@ -760,10 +760,10 @@ held 0.12 sigma_n from balance, balanced-point time constant 0.69 ns, two of its
 ns). No bench held the pair at its balance, so the top bench judged the row only where calibration
 happened to reach it.
 
-The bench `held` (benches/held.py) now does. At ss_cold it runs the top bench's calibration once,
-finds the noiseless flip between two adjacent held codes from there, holds each of the five codes
-nearest it through ovr_en and ovr_code (the harness's `+hold_code`) for 100 bits with injected noise,
-and fits the exponential tail of the 500 resolve times: a bit that leaves the balance with a small
+The bench `held` (benches/held.py) now does. At ss_cold it finds the noiseless flip between two
+adjacent held codes, holds each of the five codes nearest it through ovr_en and ovr_code (the
+harness's `+hold_code`) for 100 bits with injected noise, runs the top bench's calibration with the
+same noise alongside, and fits the exponential tail of the 500 resolve times: a bit that leaves the balance with a small
 difference takes t0 + tau ln(swing / difference), so the times above the median exceed it by an
 exponential whose mean is the tail's time constant. Its row `resolve_balanced` judges the time that
 one bit in 10^4 exceeds, so that one 100-bit run in 100 holds a bit that slow; the slowest of the
@@ -771,14 +771,17 @@ one bit in 10^4 exceeds, so that one 100-bit run in 100 holds a bit that slow; t
 ss_cold --samples 0`, extracted core, pair PMOS 0.5 um) the flip lay at +88.4, the calibrated run
 held +95 (2.1 sigma_n off) with its slowest bit at 5.30 ns, the five held codes gave slowest bits of
 6.10 to 7.86 ns, the tail's time constant was 0.775 +- 0.049 ns against 0.624 ns at the balanced
-point, and one bit in 10^4 would take 10.1 ns (one in 1000: 8.3 ns). The slowest of 500 stayed below
+point, and one bit in 10^4 would take 10.1 ns (one in 1000: 8.3 ns; the tail fitted to that run's
+500 resolve times with the bench's fit, which that run did not yet print). The slowest of 500 stayed below
 8 ns in that draw, which is why the row takes the tail and not the slowest bit: the tail's figure
 has a sampling error of about 0.4 ns, the slowest bit's several nanoseconds.
 
 The cause is a pair too weak for the 12.9 fF of wiring on each core node. Each attempt widened the
 pair in the schematic and in the layout (the rows move apart by the growth, DRC and LVS clean), and
-was judged on its extracted core at ss_cold without mismatch (`signoff sim signoff/orcite_core.toml
-core --corner ss_cold --samples 0` for the time constant and LSB, the trim bench for the flip code):
+was judged on its extracted core at ss_cold without mismatch: `signoff sim signoff/orcite_core.toml
+core --corner ss_cold --samples 0` for LSB/sigma_n and, by the benches' pole fit of that run's
+balanced-point transfer, the time constant; the trim bench for the flip code. The first row's time
+constant comes from the held run above.
 
 | Attempt | pair NMOS, PMOS (um) | tau at the balanced point (ns) | LSB / sigma_n | nominal flip code |
 |---|---|---|---|---|
@@ -808,9 +811,11 @@ the balanced point's, since the pair dwelt longer near the saddle where the inje
 pushing it.
 
 The wider pair lowers the LSB in volts more than sigma_n, so LSB/sigma_n meets its row, and the same
-mismatch now spans more codes: the flip codes of the ss_cold samples reach -105 and +238 (trim bench,
-20 samples), against a range of 255. The larger unit current that would restore the range is not
-built yet (trim_range in signoff/pending).
+mismatch now spans more codes: the flip codes of the ss_cold samples reach -105 and +238 (trim bench
+in the clean-clone `.ci/run` of the present tree), against a range of 255, and ss_cold sample 1
+calibrates to code 255. The larger unit current that would narrow them is not built yet (trim_range
+in signoff/pending). In that run the held bench gave the figures above unchanged, and the resolve row
+of the top bench is met at 5.68 ns (ss_cold sample 5).
 
 ## Trim bias figures
 
@@ -965,9 +970,10 @@ spacing is violated.
 
 The core passes the kit's KLayout DRC and LVS (netgen: 128 devices and 73 nets, 24 ports; signoff
 run signoff/orcite_core.toml in the clean-clone `.ci/run`), and the planted missing Via2 between bank
-A's bit 5 cascode and its trunk is caught by LVS. Magic's extraction (capacitance only) gives 12.92
-fF on out_a and 12.65 fF on out_b, 3.42 fF of it between them, against a pair gate capacitance of
-3.4 fF at ss_cold and 4.2 fF at tt (trim bench, pair_gate_ff). Bank A's source nodes carry 0.26,
+A's bit 5 cascode and its trunk is caught by LVS. Magic's extraction (capacitance only) gives 12.86
+fF on out_a and 12.76 fF on out_b, 3.37 fF of it between them, against a pair gate capacitance of
+5.8 to 6.1 fF at ss_cold and 7.0 to 7.1 fF at tt with the 1.4 um pair PMOS (trim bench,
+pair_gate_ff; 12.92, 12.65 and 3.42 fF, and 3.4 and 4.2 fF of pair gate, with the PMOS of 0.5 um). Bank A's source nodes carry 0.26,
 0.36, 0.43, 0.66, 3.14, 4.55, 7.20 and 13.20 fF (bits 0 to 7), against 3.4 to 25 fF in the first
 drawn core, which spread both banks over four quadrants (Source nodes too slow to recover at
 ss_cold), and its gate lines 4.3 to 6.6 fF (bits 0 to 5), 9.5 fF (bit 6) and 12.0 fF (bit 7), with
@@ -1050,6 +1056,33 @@ present tree, with both core nodes set to the supply as well): the memory of ss_
 cycles and resolve times did not move. Why the start of the operating point moves these
 noiseless figures was not found.
 
+Widening the pair's PMOS from 0.5 to 1.4 um (clean-clone `.ci/run` of the present tree; Resolve time
+at ss_cold) moved these figures against the drivers below the band:
+
+| Figure | tt before | tt 1.4 um PMOS | ss_cold before | ss_cold 1.4 um PMOS | ff_hot before | ff_hot 1.4 um PMOS |
+|---|---|---|---|---|---|---|
+| balanced point's time constant (ns) | not kept | 0.118 to 0.127 | 0.59 to 0.71 | 0.351 to 0.413 | not kept | 0.091 to 0.097 |
+| sigma_n, nominal (mV) | 0.604 | 0.614 | 0.509 | 0.547 | 0.708 | 0.707 |
+| LSB / sigma_n | 0.270 to 0.291 | 0.155 to 0.171 | 0.301 to 0.390 | 0.139 to 0.174 | 0.262 to 0.272 | 0.160 to 0.174 |
+| resolve_ns, worst | 2.71 | 1.96 | 9.51 | 5.68 | 1.98 | 1.35 |
+| ones fraction | 0 to 0.73 | 0.12 to 0.76 | 0 to 1 | 0.05 to 0.83 | 0.06 to 0.66 | 0.32 to 0.79 |
+| residual_sigma, worst | 4.4 | 1.5 | 21.6 | 6.3 | 2.0 | 0.76 |
+| code_change_sigma, worst | 0.078 | -0.038 | 0.31 | -0.29 | 0.081 | 0.155 |
+| memory_over_noise, worst | 0.052 | 0.029 | 0.168 | 0.152 | 0.106 | 0.077 |
+| recovery_memory_over_noise | 6e-5 to 9e-5 | 3e-5 to 5e-5 | 0.196 to 0.286 | 0.092 to 0.119 | 4e-6 to 1.2e-5 | 2e-6 to 8e-6 |
+| cal_cycles, worst | 117 | 116 | 121 | 117 | 116 | 118 |
+| power_uw | 11.8 to 15.6 | 11.7 to 15.6 | 5.3 to 7.1 | 5.3 to 7.5 | 20.0 to 25.4 | 20.3 to 25.6 |
+| trim_range (sigma over 20 samples) | 0.15 | 0.157 | 0.35 | 0.359 | 0.12 | 0.124 |
+| nominal flip code | +51 | +17 | +88 | +31 | +47 | +16 |
+| core_lsb, nominal | 0.274 | 0.164 | 0.324 | 0.149 | 0.265 | 0.167 |
+
+The stronger pair lowered the LSB in volts more than sigma_n, so trim_lsb and core_lsb are met at
+every corner, and it resolves every bit within 5.7 ns at ss_cold. The residual fell at every corner,
+partly because a finer LSB leaves less of it, and ss_cold still misses it through vcasc. trim_range
+hardly moved: the nominal flip codes fell by two thirds while the same mismatch spread over about
+twice as many codes. The code change at ff_hot rose from 0.081 to 0.155 sigma_n (sample 19), and
+why was not examined.
+
 ## Benchmark figures
 
 The figures below come from `.ci/run` on a clean clone (empty HOME, system PATH) of the tree that
@@ -1119,6 +1152,23 @@ search is one more noiseless deck, 6 seconds of the nominal tt run's 153 in this
 sequences bench takes 1056 CPU-seconds and, with its eight calibrations side by side, 4 minutes of
 wall time at the end of the run; run one after another they took 17 minutes in the clean-clone run
 of b938430, which took 3646 s in all.
+
+`.ci/run` on a clean clone of the tree with the 1.4 um pair PMOS and the held bench (empty HOME,
+system PATH) took 117 minutes (7013 s wall, 869 CPU-minutes) on a host whose 8 cores run at 2.0 GHz;
+its spec runs for signoff/orcite.toml took 6858 s. One top run took 323 to 673 CPU-seconds and one
+trim run 189 to 506, 8 runs side by side. The host, not the circuit, set these times: the same top
+deck of the nominal tt run, cut to its first 100 cycles, took 208 CPU-seconds with the core before
+the wider PMOS and 202 s with the present core (66865 and 65459 Newton iterations, 19299 and 19045
+time points, 3683 and 3667 of them rejected, ngspice `rusage all`, two runs side by side on the same
+host while the sign-off ran). The top runs ended 70 minutes into the run and the trim runs 111
+minutes in; the sequences and held benches, started at 102 minutes as the last trim runs freed their
+cores, ended at 111 and 115 minutes. The held bench took 1272 CPU-seconds and 14 minutes of wall
+time, 11 of them for its balanced point, calibrated run and flip search one after the other. It now
+runs the calibrated run beside the flip search and the held codes, and searches the flip from the
+balanced point's prediction with a slope across the codes tried: at low priority beside the end of
+that sign-off (`signoff sim signoff/orcite.toml held --corner ss_cold --samples 0`), it took 8.7
+minutes and 1266 CPU-seconds, found the flip in five noiseless searches (codes 0, 33, 34, 30 and 31)
+and gave every figure of the run above unchanged.
 
 ### Top run time
 
