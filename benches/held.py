@@ -1,6 +1,5 @@
 """Orcite held-code bench: resolve time with the code held about the noiseless flip"""
 
-import copy
 import math
 import os
 import sys
@@ -12,12 +11,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import orcite_bench  # noqa: E402
 import top  # noqa: E402
 from orcite_bench import say  # noqa: E402
-from sequences import SEED_STEP, held_flip_code  # noqa: E402
+from sequences import SEED_STEP, flip_search  # noqa: E402
 
 # Codes held about the noiseless flip: the nearest code and two to each side
 HELD_OFFSETS = (-2, -1, 0, 1, 2)
-# Held-code pairs that the flip search may try before it gives up
-SEARCH_STEPS = 8
 # The tail fit takes the slower half of the held bits, and names the time that one bit in TAIL_BITS
 # exceeds: one 100-bit run in 100 then holds a bit that slow
 TAIL_SHARE = 0.5
@@ -26,31 +23,6 @@ TAIL_BITS = 10000
 
 def offset_name(offset):
     return f"offset_{'m' if offset < 0 else 'p' if offset > 0 else ''}{abs(offset)}"
-
-
-def next_pair(flips, unit):
-    """Adjacent codes to search next for the flip, from the flip currents in A found so far at held codes.
-
-    The flip current falls by about one bank unit (unit, in A) a code, but bit 0's step and the carries
-    differ from it, so the slope is taken across the widest span of codes known, or one unit a code
-    while that span is a single code. The pair lies about the flip that this slope predicts from the
-    code with the smallest current; where both of its codes are known, the pair that held_flip_code names.
-    """
-    found, pair = held_flip_code(flips)
-    if found is not None:
-        raise ValueError(f"the flip is already bracketed at {found:.3f}")
-    if not unit > 0:
-        raise ValueError(f"unit current {unit} is not positive")
-    low, high = min(flips), max(flips)
-    slope = (flips[high] - flips[low]) / (high - low) if high - low >= 2 else -unit
-    if not slope < 0:
-        return pair
-    nearest = min(flips, key=lambda code: abs(flips[code]))
-    estimate = nearest - flips[nearest] / slope
-    first = max(-255, min(math.floor(estimate), 254))
-    if first in flips and first + 1 in flips:
-        return pair
-    return first, first + 1
 
 
 def tail_fit(times, share=TAIL_SHARE):
@@ -78,30 +50,10 @@ def tail_time(fit, total, bits=TAIL_BITS):
     return threshold + tau * math.log(count * bits / total)
 
 
-def flip_code(run, balance, start):
-    """Noiseless flip code between two adjacent held codes, searched from code start, and the flip currents."""
-    flips = {}
-    pending = [start]
-    for _ in range(SEARCH_STEPS):
-        for code in pending:
-            if code not in flips:
-                say(f"held: flip at held code {code}")
-                currents = top.residual_currents(run, balance, code)
-                flips[code] = (currents[0] + currents[1]) / 2
-        found, _ = held_flip_code(flips)
-        if found is not None:
-            return found, flips
-        pending = next_pair(flips, balance["unit_current"])
-    raise RuntimeError(f"no two adjacent held codes bracket the flip: {flips}")
-
-
 def hold_code(job):
     """Figures of one held code, in a folder of its own."""
     run, balance, noise_size, index, code = job
-    held = copy.copy(run)
-    held.folder = run.folder / f"held{index + 1}"
-    held.folder.mkdir(exist_ok=True)
-    held.cpu_seconds = 0.0
+    held = top.sub_run(run, f"held{index + 1}")
     say(f"held: code {code}")
     return top.held_bits(held, balance, noise_size, code, run.noise_seed + SEED_STEP * (index + 1))
 
@@ -109,10 +61,7 @@ def hold_code(job):
 def calibrated_run(job):
     """Figures and CPU seconds of the top bench's calibration with its own noise, in a folder of its own."""
     run, balance, noise_size = job
-    calibrated = copy.copy(run)
-    calibrated.folder = run.folder / "calibrated"
-    calibrated.folder.mkdir(exist_ok=True)
-    calibrated.cpu_seconds = 0.0
+    calibrated = top.sub_run(run, "calibrated")
     say("held: calibrated run")
     return top.calibrate(calibrated, balance, noise_size)["figures"], calibrated.cpu_seconds
 
@@ -121,12 +70,7 @@ def main():
     run = orcite_bench.Run()
 
     # Size the noise at the balanced point
-    say("held: balanced point")
-    balance = orcite_bench.balanced_point(run)
-    noise_size = top.noise_setup(run, balance)
-    print(f"sigma_n_mv = {balance['sigma_n'] * 1e3:.6g}")
-    print(f"lsb_over_noise = {balance['lsb_over_noise']:.6g}")
-    print(f"tau_bp_ns = {balance['tau'] * 1e9:.6g}")
+    balance, noise_size = top.balanced_noise(run, "held")
 
     # The calibrated run with the top bench's noise runs beside the flip search and the held codes
     with ProcessPoolExecutor(max_workers=min(len(HELD_OFFSETS) + 1, os.cpu_count() or 1)) as pool:
@@ -134,11 +78,14 @@ def main():
 
         # The noiseless flip between two adjacent held codes, searched from the balanced point's prediction
         start = max(-255, min(255, round(balance["predicted_flip"])))
-        flip, flips = flip_code(run, balance, start)
+        flip, flips = flip_search(run, balance, [start], "held")
 
-        # Hold each code about the flip with noise of its own, side by side
+        # Hold each code about the flip with noise of its own, side by side. A flip within two codes
+        # of a rail leaves no balanced codes on one side, so the bench has no figure there.
         nearest = round(flip)
-        codes = [max(-255, min(255, nearest + offset)) for offset in HELD_OFFSETS]
+        codes = [nearest + offset for offset in HELD_OFFSETS]
+        if not all(-255 <= code <= 255 for code in codes):
+            raise RuntimeError(f"the flip at {flip:.2f} lies too close to a rail to hold codes {codes}")
         jobs = [(run, balance, noise_size, index, code) for index, code in enumerate(codes)]
         outcomes = list(pool.map(hold_code, jobs))
         calibrated, calibrated_cpu = calibrating.result()

@@ -1,6 +1,5 @@
 """Orcite noise sequences bench"""
 
-import copy
 import math
 import os
 import statistics as stats
@@ -19,6 +18,8 @@ from orcite_bench import say  # noqa: E402
 SEQUENCE_COUNT = 8
 # Noise seeds step by a prime from the top bench's own, which is the first sequence
 SEED_STEP = 7919
+# Steps that the flip search may take before it gives up
+SEARCH_STEPS = 8
 
 
 def held_flip_code(flips):
@@ -42,6 +43,52 @@ def held_flip_code(flips):
         raise ValueError(f"flip currents {flips} do not fall with the code")
     low = max(-255, min(low, 254))
     return None, (low, low + 1)
+
+
+def next_pair(flips, unit):
+    """Adjacent codes to search next for the flip, from the flip currents in A found so far at held codes.
+
+    The flip current falls by about one bank unit (unit, in A) a code, but bit 0's step and the carries
+    differ from it, so the slope is taken across the widest span of codes known, or one unit a code
+    while that span is a single code. The pair lies about the flip that this slope predicts from the
+    code with the smallest current; where both of its codes are known, the pair that held_flip_code names.
+    """
+    found, pair = held_flip_code(flips)
+    if found is not None:
+        raise ValueError(f"the flip is already bracketed at {found:.3f}")
+    if not unit > 0:
+        raise ValueError(f"unit current {unit} is not positive")
+    low, high = min(flips), max(flips)
+    slope = (flips[high] - flips[low]) / (high - low) if high - low >= 2 else -unit
+    if not slope < 0:
+        return pair
+    nearest = min(flips, key=lambda code: abs(flips[code]))
+    estimate = nearest - flips[nearest] / slope
+    first = max(-255, min(math.floor(estimate), 254))
+    if first in flips and first + 1 in flips:
+        return pair
+    return first, first + 1
+
+
+def flip_search(run, balance, starts, label):
+    """Noiseless flip code between two adjacent held codes, searched from the codes starts, and the flip currents.
+
+    Each code's flip current is the mean of the flip test currents after a 0 and after a 1; the codes
+    tried next follow next_pair. Raises where SEARCH_STEPS steps bracket no flip.
+    """
+    flips = {}
+    pending = list(starts)
+    for _ in range(SEARCH_STEPS):
+        for code in pending:
+            if code not in flips:
+                say(f"{label}: flip at held code {code}")
+                currents = top.residual_currents(run, balance, code)
+                flips[code] = (currents[0] + currents[1]) / 2
+        found, _ = held_flip_code(flips)
+        if found is not None:
+            return found, flips
+        pending = next_pair(flips, balance["unit_current"])
+    raise RuntimeError(f"no two adjacent held codes bracket the flip: {flips}")
 
 
 def probit_flip(codes, bits, iterations=50):
@@ -104,10 +151,7 @@ def window_offsets(window_means, flips, lsb_over_noise):
 def calibrate_sequence(job):
     """(figures, window codes, window bits, CPU seconds) of the calibration with noise sequence index."""
     run, balance, noise_size, index = job
-    sequence = copy.copy(run)
-    sequence.folder = run.folder / f"sequence{index + 1}"
-    sequence.folder.mkdir(exist_ok=True)
-    sequence.cpu_seconds = 0.0
+    sequence = top.sub_run(run, f"sequence{index + 1}")
     say(f"sequences: sequence {index + 1} of {SEQUENCE_COUNT}")
     result = top.calibrate(sequence, balance, noise_size, run.noise_seed + SEED_STEP * index)
     codes, bits = top.window_decisions(result["rows"])
@@ -118,11 +162,7 @@ def main():
     run = orcite_bench.Run()
 
     # Size the noise at the balanced point
-    say("sequences: balanced point")
-    balance = orcite_bench.balanced_point(run)
-    noise_size = top.noise_setup(run, balance)
-    print(f"sigma_n_mv = {balance['sigma_n'] * 1e3:.6g}")
-    print(f"lsb_over_noise = {balance['lsb_over_noise']:.6g}")
+    balance, noise_size = top.balanced_noise(run, "sequences")
     print(f"unit_current_na = {balance['unit_current'] * 1e9:.6g}")
 
     # Calibrate once for every noise sequence, side by side, each in a folder of its own
@@ -136,19 +176,7 @@ def main():
         decisions += list(zip(codes, bits))
 
     # Find the noiseless flip between two adjacent held codes, starting from the codes that the sequences hold
-    flips = {}
-    pending = sorted({figures["final_code"] for figures, _ in results})
-    for _ in range(6):
-        for code in pending:
-            if code not in flips:
-                say(f"sequences: flip at held code {code}")
-                currents = top.residual_currents(run, balance, code)
-                flips[code] = (currents[0] + currents[1]) / 2
-        flip_code, pending = held_flip_code(flips)
-        if flip_code is not None:
-            break
-    else:
-        raise RuntimeError(f"no two adjacent held codes bracket the flip: {flips}")
+    flip_code, flips = flip_search(run, balance, sorted({figures["final_code"] for figures, _ in results}), "sequences")
 
     # Print each sequence, then the windows against the held flip
     for code in sorted(flips):

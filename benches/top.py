@@ -1,5 +1,6 @@
 """Orcite top bench"""
 
+import copy
 import math
 import sys
 from pathlib import Path
@@ -446,6 +447,26 @@ def code_change(balance, held, changed):
     return shifts, max(shifts.values(), key=abs)
 
 
+def sub_run(run, name):
+    """A copy of run that simulates in its own folder name under run's, and counts its own CPU time."""
+    branch = copy.copy(run)
+    branch.folder = run.folder / name
+    branch.folder.mkdir(exist_ok=True)
+    branch.cpu_seconds = 0.0
+    return branch
+
+
+def balanced_noise(run, label):
+    """(balance, noise_size) at the balanced point, with its sigma_n, LSB over sigma_n and time constant printed."""
+    say(f"{label}: balanced point")
+    balance = orcite_bench.balanced_point(run)
+    noise_size = noise_setup(run, balance)
+    print(f"sigma_n_mv = {balance['sigma_n'] * 1e3:.6g}")
+    print(f"lsb_over_noise = {balance['lsb_over_noise']:.6g}")
+    print(f"tau_bp_ns = {balance['tau'] * 1e9:.6g}")
+    return balance, noise_size
+
+
 def noise_setup(run, balance):
     """(step, gain, window length) of the injected noise, sized at the balanced point."""
     step = noise_step(balance["tau"])
@@ -583,13 +604,8 @@ def main():
     run = orcite_bench.Run()
 
     # Size the noise at the balanced point
-    say("top: balanced point")
-    balance = orcite_bench.balanced_point(run)
-    noise_size = noise_setup(run, balance)
+    balance, noise_size = balanced_noise(run, "top")
     step, gain, length = noise_size
-    print(f"sigma_n_mv = {balance['sigma_n'] * 1e3:.6g}")
-    print(f"lsb_over_noise = {balance['lsb_over_noise']:.6g}")
-    print(f"tau_bp_ns = {balance['tau'] * 1e9:.6g}")
     print(f"noise_window_ns = {length * 1e9:.6g}")
     print(f"noise_step_ps = {step * 1e12:.6g}")
     print(f"noise_gain = {gain:.6g}")

@@ -49,11 +49,13 @@ distance to a substrate tie 17.56 um). The other blocks are still schematics.
 Every figure below comes from the extracted core (Magic, capacitance only, with its parallel units
 merged) inside the schematic netlists of the other blocks, with the calibration logic in ngspice
 through d_cosim. Noise in transient is injected from a `.noise` analysis at the balanced point, so
-every noise and ones-fraction figure is an estimate. The run is the clean-clone `.ci/run` of the
-present tree (117 minutes on 8 cores of a 2.0 GHz host, SIGNOFF OPEN for orcite and SIGNOFF PASS for
-orcite_core, exit 0): the benches `top` and `trim` at the nominal corner and 20 mismatch samples at tt,
-ss_cold and ff_hot (126 runs), the bench `held` at ss_cold and the bench `sequences` at tt. Worst is
-over all 63 runs of a bench.
+every noise and ones-fraction figure is an estimate. The run is the clean-clone `.ci/run` of c8a7427,
+which holds the present circuits (117 minutes on 8 cores of a 2.0 GHz host, SIGNOFF OPEN for orcite
+and SIGNOFF PASS for orcite_core, exit 0): the benches `top` and `trim` at the nominal corner and 20
+mismatch samples at tt, ss_cold and ff_hot (126 runs), the bench `held` at ss_cold and the bench
+`sequences` at tt. Worst is over all 63 runs of a bench. The held and sequences benches have since
+shared one flip search, and the held bench runs its calibration alongside; `signoff sim` of each at
+its corner gave every figure of that run again, with the flip searched through other codes.
 
 The drawn core does not yet meet the specification. Its wiring adds 12.9 fF to each core node, about
 twice the gate capacitance of the pair, whose PMOS is now 1.4 um wide so that the balanced point's

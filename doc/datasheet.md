@@ -41,8 +41,8 @@ Hold `rst_n` low for at least 400 ns after VDD has reached its final value. The 
 precharged through a replica of its reference during reset. The top testbench ramps VDD in 100 ns
 and releases reset at 500 ns, so it uses exactly this minimum. vcasc does not hold its level while
 the calibration changes the code: every bit that turns on charges its cascode gate from vcasc,
-whose pull-up is weak, so vcasc sits low through the calibration and returns only 1.8 to 2.9 us
-after power-up, once the code is held. The calibration at ss_cold therefore sees another bank than
+whose pull-up is weak, so vcasc sits low through the calibration and settles only 1.8 to 2.9 us
+after power-up, once the code is held (top bench in the run that the README names). The calibration at ss_cold therefore sees another bank than
 the held code.
 
 ## Layout
@@ -66,8 +66,9 @@ The drawn core does not meet the specification yet. vcasc sags while the calibra
 code, so calibration at ss_cold ends more than 1 sigma_n from the balance in about half of the
 samples, and the trim's range is too narrow for the spread of the flip codes at ss_cold. At tt the
 calibration holds the balance in the nominal run and over eight noise sequences, but not in every
-mismatch sample. Every bit resolves within 5.7 ns at ss_cold, also with the code held at the balance.
-Do not use this revision for random bits.
+mismatch sample. In the runs below every bit resolved within 5.7 ns at ss_cold, and with the code held
+at the five codes nearest the balance one bit in 10^4 would take 5.47 ns. Do not use this revision for
+random bits.
 
 | Characteristic | tt (1.2 V, 27 C) | ss_cold (1.0 V, -40 C) | ff_hot (1.32 V, 105 C) |
 |---|---|---|---|
@@ -85,6 +86,6 @@ Do not use this revision for random bits.
 | Wiring capacitance on out_a, extracted (fF) | 12.9 | 12.9 | 12.9 |
 
 At ss_cold sample 1 the calibration held code 255, at the rail, with a ones fraction of 0.19; its
-noiseless flip lies at +238. At tt eight noise sequences of the nominal run hold codes 16 to 19 about
+noiseless flip lies at +238 (trim bench). At tt eight noise sequences of the nominal run hold codes 16 to 19 about
 a noiseless flip of 17.33, with ones fractions of 0.33 to 0.62. Every row that the specification names and this revision misses stands in
 `signoff/pending` with its worst figure. The power figure does not include the calibration logic.
